@@ -1,0 +1,47 @@
+# MENCA build and checks
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := menca_ota menca_cmfb menca_bias menca_tg menca_caparray
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all netlists whole test unit signoff tg_sweep plots clean
+
+all: whole
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, so make it first
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# every leaf but menca_cmfb is typed out from the device table in its script
+xschem/menca_%.sch: xschem/menca_%.py xschem/draw.py
+	$(PYTHON) $<
+
+whole: netlists
+	signoff sim signoff/menca.toml whole --corner typical
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: netlists unit signoff
+
+tg_sweep: netlists
+	mkdir -p build/tg_sweep && cd build/tg_sweep && cp ../../bench/tg_sweep.sp . && ngspice -b tg_sweep.sp
+
+plots: tg_sweep
+	$(PYTHON) doc/tg_sweep.py build/tg_sweep doc/tg_sweep.png
+
+clean:
+	rm -rf build

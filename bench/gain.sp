@@ -1,0 +1,38 @@
+* MENCA gain at one code: two held samples at +0.4/G, two at -0.4/G and two at zero input
+.include ../spice/menca_core.spice
+.include ../spice/menca_analog.spice
+.include frame.spice
+
+.param vdd=1.2 vcm=0.6 vic=0.6
+.param code=3 vid={0.4/2**code} trel=100n t0={trel+880n}
+
+vsup vsup 0 {vdd}
+vbsrc vbsrc 0 {vdd}
+
+* the input steps while the input switches are open, 150 ns before each amplification phase
+vinp inp_src 0 PWL(0 {vic+vid/2} {t0+850n} {vic+vid/2} {t0+850.2n} {vic-vid/2}
++ {t0+1850n} {vic-vid/2} {t0+1850.2n} {vic})
+vinn inn_src 0 PWL(0 {vic-vid/2} {t0+850n} {vic-vid/2} {t0+850.2n} {vic+vid/2}
++ {t0+1850n} {vic+vid/2} {t0+1850.2n} {vic})
+
+* groups of the code
+ven0 en0 0 {vdd}
+ven1 en1 0 {code>=1 ? vdd : 0}
+ven2 en2 0 {code>=2 ? vdd : 0}
+ven3 en3 0 {code>=3 ? vdd : 0}
+xframe r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh bench_frame trel={trel}
+xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
++ outp outn heldp heldn bench_rig trel={trel}
+
+.tran 0.2n {t0+2.8u} 0 5n
+.save v(heldp) v(heldn)
+
+.meas tran gain_ideal param='2**code'
+.meas tran vid_v param='vid'
+.meas tran pos1 find par('v(heldp)-v(heldn)') at={t0+230n}
+.meas tran pos2 find par('v(heldp)-v(heldn)') at={t0+730n}
+.meas tran neg1 find par('v(heldp)-v(heldn)') at={t0+1230n}
+.meas tran neg2 find par('v(heldp)-v(heldn)') at={t0+1730n}
+.meas tran zero1 find par('v(heldp)-v(heldn)') at={t0+2230n}
+.meas tran zero2 find par('v(heldp)-v(heldn)') at={t0+2730n}
+.end

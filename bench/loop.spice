@@ -1,0 +1,58 @@
+* The amplifier loop held in one phase, broken at the OTA outputs for the stab and noise benches
+
+* amp = 0: reset (phi1, phi1a, sri closed, ADC open); amp = 1: amplification at 18 dB (phi2, sin
+* closed, ADC on). avp, avn are the voltage injections at the break, aip, ain the current ones.
+* sig is the input's AC size for .noise. Every bench resistor is noiseless, so only the IP's noise counts.
+.subckt bench_loop outp outn ota_outp ota_outn params: amp=0 avp=0 avn=0 aip=0 ain=0 sig=0
+rsup vsup vdda 1 noisy=0
+rgnd vssa 0 1 noisy=0
+vsup vsup 0 {vdd}
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 100 noisy=0
+vbsrc vbsrc 0 {vdd}
+iib vbsrc ibias 10u
+vpd bias_pd 0 0
+vinp inp_src 0 {vic} ac {sig}
+vinn inn_src 0 {vic}
+rinp inp_src inp 500 noisy=0
+rinn inn_src inn 500 noisy=0
+
+* phases held. An operating point sees a bootstrap leaked away, so the switch cells run from vsw,
+* the level their bootstrap gives a closed gate in a fresh phase (V(a) + 0.85 to 0.9 vdd in menca_tg's
+* own transients), and the held phases swing to it; the CMFB's switches then see gates a little
+* above vdd, which only lowers their resistance
+vsw vsw 0 {vcm+0.87*vdd}
+vphi1 phi1 0 {(1-amp)*(vcm+0.87*vdd)}
+vphi1a phi1a 0 {(1-amp)*(vcm+0.87*vdd)}
+vphi2 phi2 0 {amp*(vcm+0.87*vdd)}
+vpre cm_pre 0 0
+
+xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm menca_bias
+xota vdda vssa top_p top_m ota_outp ota_outn cmc vbt vbn vbnc vbp vbpc menca_ota
+xnetwork vdda vssa vsw inp inn outp outn top_m top_p cmc vcm vbcm
++ phi1 phi1a phi2 cm_pre phi2 phi2 phi2 phi2 phi1 phi1 phi1 phi1 menca_network
+
+* break: injection sources between the OTA and its load
+vbreakp outp ota_outp dc 0 ac {avp}
+vbreakn outn ota_outn dc 0 ac {avn}
+iinjp 0 outp dc 0 ac {aip}
+iinjn 0 outn dc 0 ac {ain}
+
+* the virtual grounds have no DC path in amplification. 10 Mohm gives one against their leakage
+* (0.3 nA through 1 Gohm moved them by 0.3 V at slow_cold); its corner near 4 kHz lies far below the
+* loops' crossings, where the CDS transfer is below 1e-4. It returns from the load side of the
+* break, so every feedback path passes the probe
+rdcm top_m outp 10meg noisy=0
+rdcp top_p outn 10meg noisy=0
+
+* cmc sees only capacitors, so a servo gives it the DC level the switched CMFB settles to,
+* vbcm + (output CM - vcm), through 10 Mohm, far above the sense caps' impedance at the CM crossing
+bcm cm_servo 0 V=v(vbcm)+(v(outp)+v(outn))/2-v(vcm)
+rcm cm_servo cmc 10meg noisy=0
+
+* ADC: 200 ohm onto 1 pF while sample is high
+radcp outp heldp {amp ? 200 : 1e12} noisy=0
+radcn outn heldn {amp ? 200 : 1e12} noisy=0
+xcadcp heldp 0 cap_cmim w=25.8u l=25.8u m=1
+xcadcn heldn 0 cap_cmim w=25.8u l=25.8u m=1
+.ends bench_loop

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Figures of the MENCA benches, from what each deck prints into run.log and writes beside it.
+
+Usage: python3 bench/measure.py BENCH [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.
+"""
+
+import cmath
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FULL_SCALE = 0.4          # V differential, half of 0.8 Vppd
+FUNCTION_TOLERANCE = 16e-3
+WAKE_TOLERANCE = 4e-3     # 0.5% of 0.8 V
+STARTUP_BAND = 0.05
+BOLTZMANN = 1.380649e-23
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_values(text):
+    """{name: value} of the 'name = number' lines that .meas and print write; a later line wins."""
+    found = {}
+    for line in text.splitlines():
+        match = _VALUE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                found[match[1].lower()] = math.nan
+    return found
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"run.log has no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise MeasureError(f"run.log has no number for {', '.join(bad)}")
+    return [values[name] for name in names]
+
+
+def series(values, stem):
+    """held1, held2, ... in order; a gap or a missing first one is an error."""
+    numbers = sorted(int(name[len(stem):]) for name in values if re.fullmatch(rf"{stem}\d+", name))
+    if not numbers:
+        raise MeasureError(f"run.log has no {stem}1")
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise MeasureError(f"{stem} samples are not numbered 1 to {len(numbers)}")
+    return need(values, *(f"{stem}{n}" for n in numbers))
+
+
+def read_table(path, columns):
+    """Rows of numbers from a wrdata file; a header line of names is skipped."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or (number == 1 and not re.match(r"[-+.\d]", words[0])):
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != columns or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: expected {columns} numbers")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    return rows
+
+
+# held-sample figures
+
+def good_samples(held, ideal, tolerance=FUNCTION_TOLERANCE):
+    return sum(abs(value - ideal) <= tolerance for value in held)
+
+
+def gain_error_pct(positive, negative, zero, vid, gain):
+    """Largest magnitude of the error against C1/C2 over both signs, each taken against the zero-input samples."""
+    if vid <= 0 or gain <= 0 or not (positive and negative and zero):
+        raise MeasureError("gain needs vid > 0, a gain and samples of each sign and of zero input")
+    mean = lambda values: sum(values) / len(values)
+    rest = mean(zero)
+    errors = [(mean(positive) - rest) / (gain * vid) - 1, (rest - mean(negative)) / (gain * vid) - 1]
+    return 100 * max(map(abs, errors))
+
+
+def settle_error_pct(early, late):
+    """Worst magnitude over the steps of (value at the phase end - settled value), in % of full scale."""
+    if len(early) != len(late) or not early:
+        raise MeasureError("settle needs one early and one late value per step")
+    return 100 * max(abs(a - b) for a, b in zip(early, late)) / FULL_SCALE
+
+
+def offset_mv(held, gain):
+    if not held or gain <= 0:
+        raise MeasureError("offset needs samples and a gain")
+    return 1000 * sum(held) / len(held) / gain
+
+
+def ready_time(times, held, release, tolerance=WAKE_TOLERANCE):
+    """Time from the release to the first held sample after which every sample stays within tolerance of the last."""
+    if len(times) != len(held) or len(held) < 3:
+        raise MeasureError("wake needs at least three held samples with their times")
+    settled = held[-1]
+    first = len(held) - 1
+    while first > 0 and abs(held[first - 1] - settled) <= tolerance:
+        first -= 1
+    if first >= len(held) - 2:
+        raise MeasureError("the held samples had not settled before the run ended")
+    return times[first] - release
+
+
+# noise
+
+def cds_noise(frequencies, densities, interval):
+    """rms of an output noise density (V/sqrt(Hz)) seen through the CDS transfer 4 sin^2(pi f interval)."""
+    if len(frequencies) != len(densities) or len(frequencies) < 2 or interval <= 0:
+        raise MeasureError("noise needs a spectrum and a sampling interval")
+    total = 0.0
+    for (f0, d0), (f1, d1) in zip(zip(frequencies, densities), zip(frequencies[1:], densities[1:])):
+        if f1 <= f0:
+            raise MeasureError("noise frequencies must rise")
+        w0 = 4 * math.sin(math.pi * f0 * interval) ** 2 * d0 ** 2
+        w1 = 4 * math.sin(math.pi * f1 * interval) ** 2 * d1 ** 2
+        total += (w0 + w1) / 2 * (f1 - f0)
+    return math.sqrt(total)
+
+
+def ktc_doubled(temperature_c, total_capacitance, input_capacitance):
+    """Input-referred kT/C of the virtual ground, doubled in power by the two samples of CDS."""
+    charge = math.sqrt(BOLTZMANN * (temperature_c + 273.15) * total_capacitance)
+    return math.sqrt(2) * charge / input_capacitance
+
+
+# loop gain
+
+def middlebrook(tv, ti):
+    """Loop gain from the voltage and current injection ratios."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def _unwrapped(loop):
+    phases, last = [], None
+    for value in loop:
+        phase = math.degrees(cmath.phase(value))
+        if last is None and phase > 90:
+            phase -= 360
+        elif last is not None:
+            phase += 360 * round((last - phase) / 360)
+        phases.append(phase)
+        last = phase
+    return phases
+
+
+def crossing(frequencies, loop):
+    """(frequency, phase in deg) at the first fall of |T| through 1, interpolated in log |T| and log f."""
+    if len(frequencies) != len(loop) or len(loop) < 2:
+        raise MeasureError("phase margin needs a loop gain against frequency")
+    if abs(loop[0]) <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    phases = _unwrapped(loop)
+    for n in range(1, len(loop)):
+        m0, m1 = abs(loop[n - 1]), abs(loop[n])
+        if m0 > 1 >= m1:
+            share = math.log(m0) / (math.log(m0) - math.log(m1))
+            frequency = frequencies[n - 1] * (frequencies[n] / frequencies[n - 1]) ** share
+            return frequency, phases[n - 1] + share * (phases[n] - phases[n - 1])
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def phase_margin(frequencies, loop):
+    """Phase margin (deg) at the first fall of |T| through 1, with the phase unwrapped from the lowest frequency.
+
+    A loop that starts near 180 degrees is positive feedback, so its phase is counted from -180 and its margin is negative.
+    """
+    return 180 + crossing(frequencies, loop)[1]
+
+
+def worst(values):
+    return min(values)
+
+
+# start-up
+
+def settling_time(times, currents, start, band=STARTUP_BAND):
+    """Time from start until the current stays within band of its final value."""
+    final = currents[-1]
+    if abs(final) == 0:
+        raise MeasureError("a branch carries no current at the end of the run")
+    outside = [t for t, i in zip(times, currents) if abs(i - final) > band * abs(final)]
+    if outside and outside[-1] >= times[-1]:
+        raise MeasureError("a branch had not settled before the run ended")
+    return max(0.0, (outside[-1] if outside else start) - start)
+
+
+# benches
+
+def _folder(arguments):
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    return folder, read_values(log.read_text(errors="replace"))
+
+
+def bench_samples(folder, values):
+    held = series(values, "held")
+    gain, vid = need(values, "gain_ideal", "vid_v")
+    for number, value in enumerate(held, 1):
+        print(f"sample{number}_mv = {1000 * value:.3f}")
+    return {"good_samples": good_samples(held, gain * vid)}
+
+
+def bench_codes(folder, values):
+    held = series(values, "held")
+    ideal = series(values, "ideal")
+    if len(ideal) != len(held):
+        raise MeasureError("whole_codes needs an ideal value for each held sample")
+    for number, value in enumerate(held, 1):
+        print(f"sample{number}_mv = {1000 * value:.3f}")
+    return {"good_samples": sum(abs(h - i) <= FUNCTION_TOLERANCE for h, i in zip(held, ideal))}
+
+
+def bench_gain(folder, values):
+    gain, vid = need(values, "gain_ideal", "vid_v")
+    error = gain_error_pct(series(values, "pos"), series(values, "neg"), series(values, "zero"), vid, gain)
+    return {"error_pct": error}
+
+
+def bench_settle(folder, values):
+    return {"error_pct": settle_error_pct(series(values, "early"), series(values, "late"))}
+
+
+def bench_offset(folder, values):
+    (gain,) = need(values, "gain_ideal")
+    return {"vos_mv": offset_mv(series(values, "held"), gain)}
+
+
+def bench_wake(folder, values):
+    held = series(values, "held")
+    times = series(values, "t_held")
+    (release,) = need(values, "t_release")
+    return {"t_ready_us": 1e6 * ready_time(times, held, release)}
+
+
+def bench_pd(folder, values):
+    (current,) = need(values, "idd_avg")
+    return {"idd_ua": 1e6 * abs(current)}
+
+
+def bench_power(folder, values):
+    supply, ibias_power = need(values, "p_supply", "p_ibias")
+    return {"p_uw": 1e6 * (abs(supply) + abs(ibias_power))}
+
+
+def bench_noise(folder, values):
+    gain, interval, total_c, input_c = need(values, "gain_ideal", "cds_interval", "c_total", "c_input")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("noise needs the corner's temperature in SIGNOFF_TEMP") from None
+    rows = read_table(folder / "noise.txt", 2)
+    output = cds_noise([row[0] for row in rows], [row[1] for row in rows], interval)
+    ktc = ktc_doubled(temperature, total_c, input_c)
+    circuit = output / gain
+    return {"vn_circuit_uvrms": 1e6 * circuit, "vn_ktc_uvrms": 1e6 * ktc,
+            "vn_uvrms": 1e6 * math.sqrt(circuit ** 2 + ktc ** 2)}
+
+
+def bench_stab(folder, values):
+    figures = {}
+    for mode in ("dm", "cm"):
+        margins = []
+        for phase in ("reset", "amp"):
+            rows = read_table(folder / f"loop_{phase}_{mode}.txt", 5)
+            loop = [middlebrook(complex(row[1], row[2]), complex(row[3], row[4])) for row in rows]
+            frequency, angle = crossing([row[0] for row in rows], loop)
+            figures[f"fc_{mode}_{phase}_mhz"] = frequency / 1e6
+            figures[f"pm_{mode}_{phase}_deg"] = 180 + angle
+            margins.append(180 + angle)
+        figures[f"pm_{mode}_deg"] = worst(margins)
+    return figures
+
+
+def bench_startup(folder, values):
+    (release,) = need(values, "t_release")
+    rows = read_table(folder / "branches.txt", 1 + int(need(values, "branches")[0]))
+    times = [row[0] for row in rows]
+    settle = [settling_time(times, [row[n] for row in rows], release) for n in range(1, len(rows[0]))]
+    return {"t_ready_ns": 1e9 * max(settle)}
+
+
+BENCHES = {"whole": bench_samples, "whole_codes": bench_codes, "gain": bench_gain, "settle": bench_settle,
+           "offset": bench_offset, "wake": bench_wake, "pd": bench_pd, "power": bench_power, "noise": bench_noise,
+           "stab": bench_stab, "bias_start": bench_startup}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        folder, values = _folder(arguments[1:])
+        figures = BENCHES[arguments[0]](folder, values)
+    except MeasureError as error:
+        print(f"Error: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,27 @@
+* MENCA input-referred offset at 18 dB: zero input, two held samples
+.include ../spice/menca_core.spice
+.include ../spice/menca_analog.spice
+.include frame.spice
+
+.param vdd=1.2 vcm=0.6 vic=0.6
+.param code=3 trel=100n t0={trel+880n}
+
+vsup vsup 0 {vdd}
+vbsrc vbsrc 0 {vdd}
+vinp inp_src 0 {vic}
+vinn inn_src 0 {vic}
+ven0 en0 0 {vdd}
+ven1 en1 0 {vdd}
+ven2 en2 0 {vdd}
+ven3 en3 0 {vdd}
+xframe r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh bench_frame trel={trel}
+xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
++ outp outn heldp heldn bench_rig trel={trel}
+
+.tran 0.2n {t0+800n} 0 5n
+.save v(heldp) v(heldn)
+
+.meas tran gain_ideal param='2**code'
+.meas tran held1 find par('v(heldp)-v(heldn)') at={t0+230n}
+.meas tran held2 find par('v(heldp)-v(heldn)') at={t0+730n}
+.end

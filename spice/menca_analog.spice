@@ -1,0 +1,15 @@
+* menca_analog: menca_core and its bias generator
+
+.subckt menca_analog vdda vssa inp inn outp outn vcm ibias bias_pd
++ phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
+xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm menca_bias
+xcore vdda vssa inp inn outp outn vcm vbt vbn vbnc vbp vbpc vbcm
++ phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3 menca_core
+* bias lines run across the core
+cw_vbt vbt vssa 15f
+cw_vbn vbn vssa 15f
+cw_vbnc vbnc vssa 15f
+cw_vbp vbp vdda 15f
+cw_vbpc vbpc vdda 15f
+cw_vbcm vbcm vssa 15f
+.ends menca_analog

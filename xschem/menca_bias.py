@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Device table of menca_bias, the bias line generator with power-down."""
+
+import draw
+
+PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("ibias", "ipin"), ("pd", "ipin"),
+         ("vbt", "opin"), ("vbn", "opin"), ("vbnc", "opin"), ("vbp", "opin"), ("vbpc", "opin"), ("vbcm", "opin")]
+
+# feed widths of M10, M13 and M16 trimmed against the OTA at typical
+GROUPS = [
+    ("pd inverter", [
+        ("MINVP", "pmos", "1u", "0.13u", 1, "pdb pd vdd vdd", "logic size"),
+        ("MINVN", "nmos", "0.5u", "0.13u", 1, "pdb pd vss vss", "logic size"),
+    ]),
+    ("input", [
+        ("M1c", "nmos", "4u", "0.5u", 4, "ibias vbnc in_mid vss", "cascode, so M1 sees the V_DS of its copies"),
+        ("M1", "nmos", "4u", "2u", 4, "in_mid ibias vss vss", "four 2.5 uA fingers, L=2u for low gds"),
+        ("S1", "nmos", "0.5u", "0.5u", 1, "ibias pd vss vss", "pd clamp"),
+    ]),
+    ("pmirror", [
+        ("M3", "pmos", "4u", "2u", 4, "pm_mid pmirror vdd vdd", "PMOS mirror master, 1u fingers"),
+        ("M3c", "pmos", "4u", "0.5u", 4, "pmirror vbpc pm_mid vdd", "cascode"),
+        ("M2c", "nmos", "1u", "0.5u", 1, "pmirror vbnc pm_feed vss", "cascode"),
+        ("M2", "nmos", "1u", "2u", 1, "pm_feed ibias vss vss", "2.5 uA copy of M1"),
+        ("S7", "pmos", "0.5u", "0.5u", 1, "pmirror pdb vdd vdd", "pd clamp"),
+    ]),
+    ("vbp line", [
+        ("M21", "pmos", "1.89u", "1u", 1, "p_mid vbp vdd vdd",
+         "Source unit.\n"
+         "W=1.89u gives the current density of the OTA's 5u fingers."),
+        ("M20", "pmos", "2.7u", "0.7u", 1, "vbp vbpc p_mid vdd", "cascode unit, W trimmed likewise for 7u fingers"),
+        ("M19c", "nmos", "1u", "0.5u", 1, "vbp vbnc p_feed vss", "cascode"),
+        ("M19", "nmos", "1u", "2u", 1, "p_feed ibias vss vss", "2.5 uA copy of M1"),
+        ("S9", "pmos", "0.5u", "0.5u", 1, "vbp pdb vdd vdd", "pd clamp"),
+        ("C5", "cap", "8.1u", "8.1u", 1, "vbp vdd", "100 fF MIM against kickback"),
+    ]),
+    ("vbpc generator", [
+        ("R2", "rppd", "0.5u", "155u", 1, "vdd pc_mid", "80 kOhm, sets V_SD near 0.20 V"),
+        ("M8", "pmos", "2.7u", "0.7u", 1, "vbpc vbpc pc_mid vdd", "cascode unit as diode, W trimmed"),
+        ("M7c", "nmos", "1u", "0.5u", 1, "vbpc vbnc pc_feed vss", "cascode"),
+        ("M7", "nmos", "1u", "2u", 1, "pc_feed ibias vss vss", "2.5 uA copy of M1"),
+        ("S8", "pmos", "0.5u", "0.5u", 1, "vbpc pdb vdd vdd", "pd clamp"),
+        ("C6", "cap", "8.1u", "8.1u", 1, "vbpc vdd", "100 fF MIM against kickback"),
+    ]),
+    ("vbnc generator", [
+        ("M4", "pmos", "4u", "2u", 4, "nc_feed pmirror vdd vdd", "2.5 uA copy of M3"),
+        ("M4c", "pmos", "4u", "0.5u", 4, "vbnc vbpc nc_feed vdd", "cascode"),
+        ("M5", "nmos", "2.4u", "1u", 1, "vbnc vbnc nc_mid vss", "cascode unit as diode, W trimmed"),
+        ("R1", "rppd", "0.5u", "194u", 1, "nc_mid vss", "100 kOhm, sets V_DS near 0.25 V"),
+        ("S2", "nmos", "0.5u", "0.5u", 1, "vbnc pd vss vss", "pd clamp"),
+        ("C4", "cap", "8.1u", "8.1u", 1, "vbnc vss", "100 fF MIM against kickback"),
+    ]),
+    ("vbn line", [
+        ("M10", "pmos", "4.85u", "2u", 5, "n_feed pmirror vdd vdd",
+         "3.03 uA copy of M3.\n"
+         "W=4.85u trims out the +3% error of the series pair."),
+        ("M10c", "pmos", "4.85u", "0.5u", 5, "vbn vbpc n_feed vdd", "cascode"),
+        ("M11", "nmos", "5u", "1u", 1, "vbn vbnc n_s0 vss", "vbnc cascode finger, near triode here"),
+        ("M12a", "nmos", "5u", "2u", 1, "n_s0 vbn n_s1 vss",
+         "Two 5u fingers in series keep the OTA finger width at about 3 uA.\n"
+         "Current per width depends strongly on finger width in this kit."),
+        ("M12b", "nmos", "5u", "2u", 1, "n_s1 vbn vss vss", "series finger"),
+        ("S3", "nmos", "0.5u", "0.5u", 1, "vbn pd vss vss", "pd clamp"),
+        ("C2", "cap", "8.1u", "8.1u", 1, "vbn vss", "100 fF MIM against kickback"),
+    ]),
+    ("vbt line", [
+        ("M13", "pmos", "3.75u", "2u", 4, "t_feed pmirror vdd vdd",
+         "2.34 uA copy of M3.\n"
+         "W=3.75u trims out the +6% error of the five-finger stack."),
+        ("M13c", "pmos", "3.75u", "0.5u", 4, "vbt vbpc t_feed vdd", "cascode"),
+        ("M14", "nmos", "5u", "1u", 1, "vbt vbnc t_s0 vss", "vbnc cascode finger, near triode here"),
+        ("M15a", "nmos", "5u", "1u", 1, "t_s0 vbt t_s1 vss",
+         "Five 5u fingers in series keep the OTA finger width at 2.34 uA."),
+        ("M15b", "nmos", "5u", "1u", 1, "t_s1 vbt t_s2 vss", "series finger"),
+        ("M15c", "nmos", "5u", "1u", 1, "t_s2 vbt t_s3 vss", "series finger"),
+        ("M15d", "nmos", "5u", "1u", 1, "t_s3 vbt t_s4 vss", "series finger"),
+        ("M15e", "nmos", "5u", "1u", 1, "t_s4 vbt vss vss", "series finger"),
+        ("S4", "nmos", "0.5u", "0.5u", 1, "vbt pd vss vss", "pd clamp"),
+        ("C1", "cap", "8.1u", "8.1u", 1, "vbt vss", "100 fF MIM against kickback"),
+    ]),
+    ("vbcm line", [
+        ("M16", "pmos", "1.9u", "2u", 2, "cm_feed pmirror vdd vdd", "1.19 uA copy of M3, trimmed like M10"),
+        ("M16c", "pmos", "1.9u", "0.5u", 2, "vbcm vbpc cm_feed vdd", "cascode"),
+        ("M17", "nmos", "5u", "1u", 1, "vbcm vbnc cm_s0 vss", "vbnc cascode finger, near triode here"),
+        ("M18a", "nmos", "5u", "2u", 1, "cm_s0 vbcm cm_s1 vss", "Five in series, the same density as the vbn pair."),
+        ("M18b", "nmos", "5u", "2u", 1, "cm_s1 vbcm cm_s2 vss", "series finger"),
+        ("M18c", "nmos", "5u", "2u", 1, "cm_s2 vbcm cm_s3 vss", "series finger"),
+        ("M18d", "nmos", "5u", "2u", 1, "cm_s3 vbcm cm_s4 vss", "series finger"),
+        ("M18e", "nmos", "5u", "2u", 1, "cm_s4 vbcm vss vss", "series finger"),
+        ("S5", "nmos", "0.5u", "0.5u", 1, "vbcm pd vss vss", "pd clamp"),
+        ("C3", "cap", "8.1u", "8.1u", 1, "vbcm vss", "100 fF MIM against kickback"),
+    ]),
+    ("start-up", [
+        ("MK1", "pmos", "0.15u", "40u", 1, "kick pd vdd vdd",
+         "Weak pull-up, on whenever pd is low.\n"
+         "MK2 sinks its current once vbnc is up."),
+        ("MK2", "nmos", "1u", "1u", 1, "kick vbnc vss vss", "drops the kick once vbnc is up"),
+        ("MK3", "nmos", "1u", "0.5u", 1, "pmirror kick vss vss", "pulls pmirror low while vbnc is dead"),
+        ("MK4", "nmos", "1u", "0.5u", 1, "vbpc kick vss vss",
+         "Pulls vbpc low as well.\n"
+         "M4c and M7c are cascoded on each other's lines and cannot start alone."),
+        ("S6", "nmos", "0.5u", "0.5u", 1, "kick pd vss vss", "pd clamp"),
+    ]),
+]
+
+draw.write("menca_bias", PORTS, GROUPS)

@@ -40,8 +40,10 @@ test: netlists unit signoff
 tg_sweep: netlists
 	mkdir -p build/tg_sweep && cd build/tg_sweep && cp ../../bench/tg_sweep.sp . && ngspice -b tg_sweep.sp
 
+# the datasheet curves come from the spec folder of the last `signoff run signoff/menca.toml`
 plots: tg_sweep
 	$(PYTHON) doc/tg_sweep.py build/tg_sweep doc/tg_sweep.png
+	$(PYTHON) doc/datasheet_plots.py build/signoff/menca/spec doc
 
 clean:
 	rm -rf build

@@ -41,5 +41,7 @@ xrc dc vbcm vssa vssa sg13_lv_nmos w=1u l=1u ng=1 m=1
 set wr_singlescale
 run
 wrdata branches.txt i(vmt) i(vmn) i(vmp) i(vmc)
+* the run time, for the bench-time table of the README
+rusage time
 .endc
 .end

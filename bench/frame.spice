@@ -40,19 +40,20 @@ xb_sri3 sri3 sri_r3 vdd vss sg13g2_buf_2
 
 * raw edges of the plan's frame after a release at trel: bias_pd 2 cycles later, cm_pre 25 cycles
 * after that, then the frame from cycle 13, so cycle 0 of the first frame starts at trel + 880 ns.
-* A sleep leaks the bootstraps of the switches held closed, so phi1, phi1a and the parked groups'
-* refresh drop for one cycle as bias_pd falls; the refresh then drops in every cycle 12.
+* A sleep leaks the bootstraps of the switches held closed, so phi1, phi1a, cm_pre and the parked
+* groups' refresh drop for one cycle as bias_pd falls; the refresh then drops in every cycle 12.
 .subckt bench_frame r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh params: trel=100n
 .param tb={trel+40n} tc={trel+540n} t0={trel+880n}
 vr_phi2 r_phi2 0 PULSE(0 {vdd} {t0} 200p 200p {240n-200p} 500n)
-vr_sample r_sample 0 PULSE(0 {vdd} {t0} 200p 200p {220n-200p} 500n)
+* sample drives only the ADC model; its 1 ns edges are the ADC's, see bench_adc
+vr_sample r_sample 0 PULSE(0 {vdd} {t0} 1n 1n {220n-1n} 500n)
 vr_phi1 r_phi1 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0-20n} {vdd} {t0-19.8n} 0
 + {t0+260n} 0 {t0+260.2n} {vdd} {t0+480n} {vdd}) r={t0-20n}
 vr_phi1a r_phi1a 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0-40n} {vdd} {t0-39.8n} 0
 + {t0+260n} 0 {t0+260.2n} {vdd} {t0+460n} {vdd}) r={t0-40n}
 vr_fresh r_fresh 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0+240n} {vdd} {t0+240.2n} 0
 + {t0+260n} 0 {t0+260.2n} {vdd} {t0+740n} {vdd}) r={t0+240n}
-vr_pre r_cm_pre 0 PULSE({vdd} 0 {tc} 200p 200p 1 2)
+vr_pre r_cm_pre 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {tc} {vdd} {tc+0.2n} 0)
 vr_pd r_pd 0 PULSE({vdd} 0 {tb} 200p 200p 1 2)
 .ends bench_frame
 
@@ -71,14 +72,17 @@ xphases vbench 0 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh en0 en1 en
 + phi1 phi1a phi2 sample cm_pre bias_pd sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3 bench_phases
 xdut vdda vssa inp inn outp outn vcm ibias bias_pd phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
 + menca_analog
-* the ADC switch follows the raw sample edge; on the buffered edge it stopped runs on a tiny step
+* the ADC switch follows the raw sample edge; on the buffered edge runs stopped on a tiny step
 xadcp outp heldp r_sample 0 bench_adc
 xadcn outn heldn r_sample 0 bench_adc
 .ends bench_rig
 
-* ADC input: 200 ohm switch closed while sample is high, onto 1 pF
+* ADC input: a 200 ohm switch closed while sample is high, onto 1 pF. With ngspice's sw model, or
+* with 200 ps edges on its control, runs of more than four frames stopped at a frame start on a
+* 6e-21 s step, so a conductance that follows the control smoothly stands in, driven by the raw
+* sample with 1 ns edges (and the benches limit the step to 2 ns; design notes, Bench timing):
+* 5 mS when closed, 1e-12 S open, 2% to 98% of the change as sample crosses vdd/2 +- 0.1 V.
 .subckt bench_adc out held sample vss
-sadc out held sample vss adc_switch
+badc out held i=(v(out)-v(held))*(2.5m*(1+tanh((v(sample)-vdd/2)*20))+1e-12)
 xcadc held vss cap_cmim w=25.8u l=25.8u m=1
-.model adc_switch sw vt={vdd/2} vh=0.1 ron=200 roff=1e12
 .ends bench_adc

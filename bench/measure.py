@@ -108,12 +108,42 @@ def offset_mv(held, gain):
     return 1000 * sum(held) / len(held) / gain
 
 
+def settling_tail(held, floor=0.0):
+    """The move still to come after the last sample, with its sign, taking the last two steps as geometric.
+
+    Steps of at most floor are the simulator's noise, and two of them mean settled (0). Returns
+    math.inf where the last step is larger than floor and not smaller than the one before.
+    """
+    if len(held) < 3:
+        raise MeasureError("a settling tail needs at least three samples")
+    before, last = held[-2] - held[-3], held[-1] - held[-2]
+    if last == 0 or (abs(last) <= floor and abs(before) <= floor):
+        return 0.0
+    if abs(last) >= abs(before):
+        return math.inf
+    ratio = last / before
+    return last * ratio / (1 - ratio)
+
+
+def settled_value(held, tolerance=WAKE_TOLERANCE):
+    """The last sample plus the move still to come, which must be under a tenth of the tolerance.
+
+    Steps of at most 0.5% of the tolerance (20 uV) are taken as the simulator's noise (reltol 1e-4
+    of a 0.4 V sample is 40 uV).
+    """
+    tail = settling_tail(held, floor=tolerance / 200)
+    if abs(tail) > tolerance / 10:
+        raise MeasureError(f"the held samples had not settled before the run ended "
+                           f"(about {abs(tail) * 1e3:.3g} mV still to come)")
+    return held[-1] + tail
+
+
 def ready_time(times, held, release, tolerance=WAKE_TOLERANCE):
-    """Time from the release to the first held sample after which every sample stays within tolerance of the last."""
+    """Time from the release to the first held sample after which every sample stays within tolerance of the settled value."""
     if len(times) != len(held) or len(held) < 3:
         raise MeasureError("wake needs at least three held samples with their times")
-    settled = held[-1]
-    first = len(held) - 1
+    settled = settled_value(held, tolerance)
+    first = len(held)
     while first > 0 and abs(held[first - 1] - settled) <= tolerance:
         first -= 1
     if first >= len(held) - 2:

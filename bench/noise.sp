@@ -21,5 +21,7 @@ let cds_interval = 260e-9
 let c_input = 8*401e-15
 let c_total = 9*401e-15+30e-15+25e-15
 print gain_ideal cds_interval c_input c_total
+* the run time, for the bench-time table of the README
+rusage time
 .endc
 .end

@@ -46,7 +46,8 @@ vr_phi1a r_phi1a 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd
 xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
 + outp outn heldp heldn bench_rig trel={trel}
 
-.tran 0.2n {t3+2010n} 0 5n
+* 2 ns step limit: 5 ns held the samples of a 0.2 ns limit within 10 uV but stopped some runs
+.tran 0.2n {t3+2010n} 0 2n
 .save v(heldp) v(heldn)
 
 * the ADC's node at the end of the normal phase, and at 2 us

@@ -36,5 +36,7 @@ let tv = -(v(acv_op)+v(acv_on))/(v(acv_p)+v(acv_n))
 let ix = i(v.xaci.vbreakp)+i(v.xaci.vbreakn)
 let ti = ix/(2-ix)
 wrdata loop_amp_cm.txt tv ti
+* the run time, for the bench-time table of the README
+rusage time
 .endc
 .end

@@ -18,7 +18,8 @@ xframe r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh bench_frame trel={tr
 xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
 + outp outn heldp heldn bench_rig trel={trel}
 
-.tran 0.2n {t0+2.8u} 0 5n
+* 2 ns step limit: 5 ns held the samples of a 0.2 ns limit within 10 uV but stopped some runs
+.tran 0.2n {t0+2.8u} 0 2n
 .save v(heldp) v(heldn) v(outp) v(outn)
 
 * held samples, 10 ns after the ADC opens

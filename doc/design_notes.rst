@@ -62,10 +62,10 @@ open: it needs the kit's gate-to-bulk rating, or a smaller signal range.
 
 A switch held closed loses its boost by leakage. At fast_hot its on-resistance passes 1 kOhm about
 60 us after the clock rises and rests at 1.3 kOhm (0.6 V) and 7.5 kOhm (0.8 V) once the gate has
-fallen to vdd. Sleeps last milliseconds and hold phi1, phi1a and every sri high, and a parked group
-holds its sri_g high for as long as the code stands. The sequencer therefore has to give these
-switches fresh edges: phi1, phi1a and sri drop for one cycle as bias_pd falls, and a parked group's
-sri_g drops in cycle 12 of every frame. Until the sequencer exists, ``bench/frame.spice`` does
+fallen to vdd. Sleeps last milliseconds and hold phi1, phi1a, cm_pre and every sri high, and a
+parked group holds its sri_g high for as long as the code stands. The sequencer therefore has to
+give these switches fresh edges: phi1, phi1a, cm_pre and sri drop for one cycle as bias_pd falls,
+and a parked group's sri_g drops in cycle 12 of every frame. Until the sequencer exists, ``bench/frame.spice`` does
 exactly this. Every bench starts from the DC state of the sleep, which is the state of a fully
 leaked boost, so the wake bench shows the renewal working from the worst start.
 
@@ -129,10 +129,23 @@ CMFB and precharge
 
 ``menca_cmfb`` senses the output CM on cmc through two 150 fF caps and refreshes it from two 40 fF
 caps that hold vcm - vbcm. Cs is Cc/4, so only a fifth of a CM error leaves each frame, and the
-precharge must be right at every corner: cm_pre ties both outputs to vcm and cmc to vbcm, while
-phi1 holds each Cs across output and cmc. vbcm comes from its own replica of the vbn sink, pulled to
-vss in power-down. The cmc switch is a 0.3u NMOS with a half-size dummy on the inverted phase; the
-other CMFB switches are plain gates, because their RC with Cs is under a nanosecond even at 17 kOhm.
+precharge must be right at every corner: cm_pre ties cmc to vbcm in menca_cmfb and both outputs to
+vcm through two menca_tg cells in menca_network, while phi1 holds each Cs across output and cmc.
+vbcm comes from its own replica of the vbn sink, pulled to vss in power-down. The cmc switch is a
+0.3u NMOS with a half-size dummy on the inverted phase; the Cs switches are plain gates, because
+their RC with Cs is under a nanosecond even at 17 kOhm.
+
+The output switches were plain gates too (N 2u + P 4u) in the first circuit, on the same argument.
+That missed the OTA: it wakes with cmc held at vbcm, which is not quite the level its CM sinks need,
+so it pushes a current into the outputs that the switch must carry. At slow_cold a plain gate at
+0.6 V is 17 kOhm, and the outputs sat 25 mV below vcm when cm_pre fell and were still moving; the
+current they drew through Cc also lifted vbcm by 7 mV through the cmc switch. Cc thus started 32
+mV short, and the output CM took about 20 frames to recover at 0.8 to 0.85 a frame. The first held
+sample of the wake bench was 3.96 mV from the settled value (the row allows 4 mV), and the gain bench,
+which reads its samples in the first six frames after the release, read the gain error 0.8 to 0.9
+points low at slow_cold (2.2 to 2.5% against 3.0 to 3.3% since). With switch cells the outputs stand at vcm within 2 mV when cm_pre falls,
+and vbcm has settled (a hand-run 3 us wake deck at slow_cold, outside CI). In the signoff run of the
+README the first held sample lies within 1 mV of the settled value at every corner (``doc/wake.png``).
 
 Bias
 ----
@@ -142,21 +155,44 @@ current per um depends strongly on its width (a 5u finger carries 1.14 to 1.57 t
 um of a 1u finger, moving with the corner), so the NMOS replicas are made of 5u fingers at the OTA's
 lengths, put in series to keep the current low. The cascode lines take their wide-swing margins from
 rppd resistors (0.25 V below the NMOS cascode, 0.20 V below vdd for the PMOS one). The vbnc loop has
-a zero-current state, so a start-up leg, enabled by pd, kicks it.
+a zero-current state, so a start-up leg, enabled by pd, kicks it. The leg watches the ibias pin
+itself: the input cascode M1c only takes ibias once vbnc is up, and until then the pin rises far
+above the V_GS of M1. A 0.15u/10u NMOS on the pin pulls down a node held up by a 0.15u/5u PMOS,
+and an inverter drives the kick devices that pull pmirror and vbpc low. Once running, the pin sits
+at 0.35 to 0.47 V, the detector node at 1.02 to 1.26 V, and the kick below 1 uV at every corner.
 
 Under this bias the OTA's PMOS sources and vbn sinks sit within 2% of plan at all four corners. The
-block draws 16.9 uA plus ibias, 32.2 uW at typical, and 71 nA in power-down at fast_hot (transient,
-block alone). Its branches settle to 5% in 85 to 148 ns. At slow_cold the operating point also
-finds a second state drawing 1.2 uA; a transient started there leaves it after about 1.5 us, but
-the escape depends on a disturbance, so the start-up at slow_cold is open.
+block draws 16.9 uA plus ibias, 32.2 uW at typical (operating point of the block alone with
+10 uA of ibias; 16.7 to 17.2 uA over the four corners).
+
+A first start-up leg, a weak pull-up that a device on vbnc switched off, left a second state at
+slow_cold: the operating point found the lines at 1.2 uA, and the AC benches of that corner read a
+1 MHz crossing and 59 uV of noise from it. The pin detector removed it: at slow_cold the operating
+point lands on the running state even from a nodeset placed on the dead one (vbnc 0.2 V, vbpc and
+pmirror 1.0 V), and a transient started with vbnc at 0.1 V recovers (decks run by hand outside
+CI). The bias_start bench gives 383 ns at slow_cold.
 
 Bench timing
 ------------
 
+The schematics leave AS, AD, PS and PD at 0, which makes the kit's sg13_lv subcircuits compute them
+from the width. One printed operating point of a 2u/0.13u NMOS at 0.6 V gives AS = AD = 0.68 um^2,
+C_jd = 0.66 fF and C_js = 0.81 fF, so the junctions are simulated.
+
 A 1 us slice of the whole circuit, from the release, took 41 s with ngspice's default step limit
 (equal to the 0.2 ns print step), 14 s with 1 ns and 7 s with 5 ns. With a 5 ns limit the held
-samples of three frames agree with the 0.2 ns run within 10 uV, so every transient bench runs with
-a 5 ns limit. The power-down bench, which has no edges, runs with 1 us.
+samples of three frames agree with the 0.2 ns run within 10 uV, so the transient benches first ran
+with a 5 ns limit. Runs longer than four frames then stopped now and then at a frame start on a
+6e-21 s step ("timestep too small", blamed on the ADC switch or on vdda), at slow_cold and typical
+alike. ngspice's sw model for the ADC switch, with a hysteresis of 0.1 V or none, failed in this way;
+so did a smooth conductance on 200 ps control edges and on the buffered sample, trapezoidal
+integration, abstol 1e-10, reltol 1e-3 and itl4 = 50. A 2 ns limit, or chgtol 1e-16, ran the same
+deck through. Every transient bench now runs with a 2 ns limit and the ADC model is a smooth
+conductance on the raw sample with 1 ns edges, which the signoff run of the README ran through,
+each 2.8 us gain run (35 to 42 s). The power-down bench, which has no edges, runs with 1 us.
+
+The AC and start-up decks print ngspice's analysis time (rusage), the transient decks its total
+elapsed time; the README's bench-time table takes both from the run logs.
 
 Failures met
 ------------
@@ -178,6 +214,23 @@ Failures met
    * - No bias start-up at the slow corners after both generator feeds were cascoded
      - vbnc waited on vbpc and vbpc on vbnc
      - Start-up leg enabled by pd, and one device pulls vbpc low until vbnc rises
+   * - A second, nearly dead bias state at slow_cold, which the AC benches of that corner took
+     - The start-up leg sensed vbnc, which a slightly running loop lifts far enough to switch the
+       leg off
+     - The leg senses the ibias pin, which stays high until the input cascode takes all of ibias
+   * - The output CM started 25 to 30 mV off after a wake at slow_cold and took about 20 frames
+       to recover
+     - Plain-gate output precharge switches (17 kOhm) against the waking OTA's CM current
+     - The output precharge uses two menca_tg cells, and cm_pre drops for one cycle at the release
+       to renew their bootstraps
+   * - The wake measurement took the eighth held sample as settled while the slow corners still
+       moved 0.25 mV a frame
+     - Eight samples were too few, and nothing checked that the last ones had stopped moving
+     - Sixteen samples; the settled value is the last sample plus the geometric remainder of the
+       last two steps, which must be under 0.4 mV or the run fails
+   * - Transient runs stopped at a frame start on a 6e-21 s step
+     - The 5 ns step limit (see Bench timing)
+     - 2 ns limit; a smooth ADC switch conductance on 1 ns control edges
    * - A first boost cap leaked 46 mV/us at fast_hot
      - The recharge PMOS at L = 0.13u and a single pull-down device
      - Recharge PMOS at L = 0.5u and a stacked pull-down, 7.5 mV/us
@@ -211,7 +264,7 @@ Failures met
      - 1 TOhm from every node to ground (ngspice rshunt), under 1 nA in all
    * - Transient benches ran five times slower than needed
      - ngspice limits the step to the print step unless told otherwise
-     - A 5 ns limit, checked against 0.2 ns on the held samples
+     - A 5 ns limit, checked against 0.2 ns on the held samples; later 2 ns (see below)
    * - A reset PM of 47 deg in the OTA's first cut
      - PMOS cascodes at L = 1u lowered the folding pole
      - L = 0.7u
@@ -228,4 +281,8 @@ Gain error
 The gain error row (1.5%) is met at typical with little margin, and the OTA's DC gain is the main
 share of it (see Amplifier). The attempts are recorded here as they are made.
 
-1. Folded cascode as above, bias rescaled: typical 1.42 to 1.45% over the four codes.
+1. Folded cascode as above, bias rescaled: typical 1.42 to 1.45% over the four codes, fast_hot
+   1.39 to 1.42%, slow_cold 3.0 to 3.3% and slow_hot 6.7 to 7.4% (signoff run of the README). The
+   slow corners were read 0.8 points lower before the output precharge used switch cells, because
+   the gain bench then took its samples while the output CM was still recovering (CMFB and
+   precharge, above).

@@ -25,14 +25,15 @@ at the corner that shows the case.
      - The settling budget counts the source and input-switch resistance on C1 at wcs
        capacitance: 500 Ohm source, input switch at most 1 kOhm, gm at least 0.67 mS at
        slow_cold, slow_hot and fast_hot.
-     - settle, at every corner, with the ADC holding the opposite sample (typical run so far)
+     - settle at every corner, with the ADC holding the opposite sample: 0.04% at worst (slow_hot)
    * - R2
      - A minimum-length transmission gate at vcm does not conduct at ss, 1.08 V, -40 C, and very
        long devices inject about 1 pC.
      - serious
      - The switch sweep came first. No length met 1 kOhm within 50 fF of gate at slow_cold, so
        every main-path switch is an NMOS with a bootstrapped gate (V_GS about vdd).
-     - tg_sweep (design notes, Switches); gain and settle at slow_cold (not yet covered)
+     - tg_sweep (design notes, Switches); settle at slow_cold (met) and gain at slow_cold (missed,
+       from the OTA's gain, not the switches)
    * - R3
      - The ADC held on the same edge that released C2, so it held an output that had lost its
        feedback and taken switch charge, about 0.4% of gain error.
@@ -47,20 +48,23 @@ at the corner that shows the case.
      - moderate
      - Tail budget at an OTA input CM of 0.55 V; the corners carry vic and every bench drives
        the inputs at vic.
-     - every bench drives vic; slow_cold and slow_hot runs (not yet covered)
+     - every bench drives vic, and every bench runs at slow_cold and slow_hot
    * - R5
      - A CMFB precharged to 0 V across Cc is right at one corner only; at ss the output CM
        starts 50 mV off and, with Cs = Cc/4, only a fifth of the error leaves each frame.
      - serious
      - cm_pre ties cmc and the control-side plates of Cc and Cs to vbcm, which sits at the off
-       rail in sleep and settles during the 25-cycle wait; the outputs are tied to vcm.
-     - wake, at every corner (typical run so far)
+       rail in sleep and settles during the 25-cycle wait; the outputs are tied to vcm through
+       bootstrapped switch cells, since plain gates let the waking OTA pull them 25 mV off at
+       slow_cold.
+     - wake at every corner: 1.1 us, the first held sample within 1 mV of the settled value
    * - R6
      - With a fixed ibias the saturation voltages grow about 1.5 times from -40 to 85 C, so
        headroom and DC gain are worst hot at low supply, which the fast corner hid.
      - serious
      - A fourth corner, slow_hot; the gain and headroom budgets hold at slow_cold and slow_hot.
-     - gain and settle at slow_hot (not yet covered); the crossing ff, 85 C, 1.08 V (not yet run)
+     - gain and settle at slow_hot (gain missed, pending); the crossing ff, 85 C, 1.08 V (not yet
+       run)
    * - R7
      - gain[1:0] went straight into a register, so bits skewed across the loading edge could
        load 00 or 11 and take a sample at the wrong gain with ready high.
@@ -96,15 +100,18 @@ at the corner that shows the case.
      - The noise budget left out the switches' thermal noise, about 40 uV.
      - moderate
      - A budget line for the switches; the bench's source resistors are noiseless.
-     - noise, at every corner (typical run so far)
+     - noise at every corner
    * - S1
      - A bootstrapped gate loses its boost in a sleep of milliseconds, and phi1, phi1a, sri and
        cm_pre stay high through the release with no new edge before the first reset ends, so the
        reset switches may not conduct while ready marks the first sample valid.
      - serious
-     - See the design notes, Switches: the sequencer must pulse these phases low after the
-       release to renew the boost, and refresh a parked group's sri_g each frame.
-     - wake from a fully leaked boost (not yet covered); seq_bench (not yet covered)
+     - phi1, phi1a, cm_pre and sri drop for one cycle as bias_pd falls, and a parked group's sri_g
+       drops in cycle 12 of every frame. The bench frame does this today; the sequencer must do the
+       same.
+     - wake at every corner starts from the sleep's DC state, where the bootstraps have leaked; at
+       slow_cold it takes 1.1 us with the renewal and took 1.6 us without it (one run outside CI);
+       seq_bench (not yet covered)
    * - S2
      - The gain error row has only a maximum, and finite OTA gain always makes the error
        negative, so a gain 2.9% low would pass.

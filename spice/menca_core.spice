@@ -14,6 +14,11 @@ xnetwork vdda vssa vdda inp inn outp outn top_m top_p cmc vcm vbcm
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
 xcmfb vdda vssa outp outn cmc vcm vbcm phi1 phi2 cm_pre menca_cmfb
 
+* precharge: cm_pre holds both outputs at vcm while the OTA wakes against them. A plain gate here
+* (17 kOhm at slow_cold) let the OTA pull them 25 mV off, so these are switch cells like the rest
+xpre_p vcm outp cm_pre vdds vssa menca_tg
+xpre_n vcm outn cm_pre vdds vssa menca_tg
+
 * array: the m side sits on the inverting input, takes inn and returns C2 from outp
 xarray top_m top_p bm0 bm1 bm2 bm3 bp0 bp1 bp2 bp3 c2m c2p vssa menca_caparray
 

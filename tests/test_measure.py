@@ -138,6 +138,47 @@ def test_ready_time_late_excursion_counts():
     assert measure.ready_time(times, held, 0.1e-6) == pytest.approx(2.6e-6 - 0.1e-6)
 
 
+def test_ready_time_still_drifting_fails():
+    # a drift shrinking by 0.85 a frame, still moving 0.16 mV a frame after eight samples: 0.9 mV to come
+    held = [0.3884 + 2.8e-3 * 0.85 ** n for n in range(8)]
+    times = [1.1e-6 + n * 0.5e-6 for n in range(8)]
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.ready_time(times, held, 0.0)
+
+
+def test_ready_time_waits_for_a_drift_to_settle():
+    # the same drift over 24 samples: 4.5 mV off at the first sample, 3.8 mV at the second
+    held = [0.3884 + 4.6e-3 * 0.85 ** n for n in range(24)]
+    times = [1.1e-6 + n * 0.5e-6 for n in range(24)]
+    assert measure.ready_time(times, held, 0.0) == pytest.approx(1.6e-6)
+
+
+def test_settling_tail_known_answer_both_signs():
+    assert measure.settling_tail([1.0, 0.5, 0.25]) == pytest.approx(-0.25)
+    assert measure.settling_tail([0.0, 0.5, 0.75]) == pytest.approx(0.25)
+    assert measure.settling_tail([0.0, 0.1, 0.3]) == math.inf
+    assert measure.settling_tail([0.2, 0.4, 0.4]) == 0.0
+    # steps within the floor are settled whatever their ratio, and a floor does not hide a larger step
+    assert measure.settling_tail([0.3943, 0.3943 - 0.3e-6, 0.3943 - 0.6e-6], floor=20e-6) == 0.0
+    assert measure.settling_tail([0.3943, 0.3943 - 30e-6, 0.3943 - 60e-6], floor=20e-6) == math.inf
+    # ringing: steps of +0.4 then -0.2 leave +0.2/3 to come
+    assert measure.settling_tail([0.0, 0.4, 0.2]) == pytest.approx(0.2 / 3)
+
+
+def test_settled_value_adds_the_remainder_and_refuses_a_drift():
+    assert measure.settled_value([0.3900, 0.3896, 0.3894]) == pytest.approx(0.3892)
+    assert measure.settled_value([0.3880, 0.3884, 0.3886]) == pytest.approx(0.3888)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_value([0.3900, 0.3890, 0.3885])
+
+
+def test_ready_time_judges_against_the_settled_value():
+    # 3.9 mV off the last sample but 4.1 mV off the settled value, which lies 0.2 mV beyond it
+    held = [0.3933, 0.3900, 0.3896, 0.3894]
+    times = [1.1e-6 + n * 0.5e-6 for n in range(4)]
+    assert measure.ready_time(times, held, 0.0) == pytest.approx(1.6e-6)
+
+
 def test_ready_time_unsettled_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.ready_time([1e-6, 2e-6, 3e-6, 4e-6], [0.1, 0.2, 0.3, 0.4], 0.0)

@@ -91,11 +91,17 @@ GROUPS = [
         ("C3", "cap", "8.1u", "8.1u", 1, "vbcm vss", "100 fF MIM against kickback"),
     ]),
     ("start-up", [
-        ("MK1", "pmos", "0.15u", "40u", 1, "kick pd vdd vdd",
-         "Weak pull-up, on whenever pd is low.\n"
-         "MK2 sinks its current once vbnc is up."),
-        ("MK2", "nmos", "1u", "1u", 1, "kick vbnc vss vss", "drops the kick once vbnc is up"),
-        ("MK3", "nmos", "1u", "0.5u", 1, "pmirror kick vss vss", "pulls pmirror low while vbnc is dead"),
+        ("MK1", "pmos", "0.15u", "5u", 1, "fed pd vdd vdd",
+         "Pull-up of the detector, on whenever pd is low.\n"
+         "Four times the MK2 current at the pin's running level."),
+        ("MK2", "nmos", "0.15u", "10u", 1, "fed ibias vss vss",
+         "Input detector. The pin stays far above its V_GS until M1 takes ibias,\n"
+         "and the kick is held on until then.\n"
+         "L=10u keeps gate leakage small at the 5 V that an ideal bench source reaches."),
+        ("S10", "pmos", "0.5u", "0.5u", 1, "fed pdb vdd vdd", "pd clamp"),
+        ("MK5", "pmos", "0.5u", "1u", 1, "kick fed vdd vdd", "kick inverter, long L against crowbar current"),
+        ("MK6", "nmos", "0.5u", "1u", 1, "kick fed vss vss", "kick inverter"),
+        ("MK3", "nmos", "1u", "0.5u", 1, "pmirror kick vss vss", "pulls pmirror low while the input is starved"),
         ("MK4", "nmos", "1u", "0.5u", 1, "vbpc kick vss vss",
          "Pulls vbpc low as well.\n"
          "M4c and M7c are cascoded on each other's lines and cannot start alone."),

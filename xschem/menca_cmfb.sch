@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Switched-capacitor CMFB: Cc senses the output CM on cmc, Cs refreshes it with vcm - vbcm each frame} -400 -520 0 0 0.4 0.4 {}
-T {cm_pre parks both outputs at vcm and cmc at vbcm, so Cc and Cs start at the right charge} -400 -490 0 0 0.4 0.4 {}
+T {cm_pre parks cmc at vbcm here and both outputs at vcm in menca_network, so Cc and Cs start at the right charge} -400 -490 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -400 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -380 0 0 {name=p3 lab=outp}
@@ -133,27 +133,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l79 lab=sn_c}
 C {lab_pin.sym} 620 340 0 0 {name=l80 lab=vss}
 
 T {precharge in power-down and the 25-cycle wait} 0 440 0 0 0.3 0.3 {}
-T {outputs to vcm: 1.6 pF a side settles in tens of ns even at slow_cold} 0 465 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=M9n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 510 0 0 {name=l81 lab=outp}
-C {lab_pin.sym} -20 540 0 0 {name=l82 lab=cm_pre}
-C {lab_pin.sym} 20 570 0 0 {name=l83 lab=vcm}
-C {lab_pin.sym} 20 540 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 540 0 0 {name=M9p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 510 0 0 {name=l85 lab=outp}
-C {lab_pin.sym} 100 540 0 0 {name=l86 lab=preb}
-C {lab_pin.sym} 140 570 0 0 {name=l87 lab=vcm}
-C {lab_pin.sym} 140 540 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 540 0 0 {name=M10n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 510 0 0 {name=l89 lab=outn}
-C {lab_pin.sym} 220 540 0 0 {name=l90 lab=cm_pre}
-C {lab_pin.sym} 260 570 0 0 {name=l91 lab=vcm}
-C {lab_pin.sym} 260 540 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 540 0 0 {name=M10p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 510 0 0 {name=l93 lab=outn}
-C {lab_pin.sym} 340 540 0 0 {name=l94 lab=preb}
-C {lab_pin.sym} 380 570 0 0 {name=l95 lab=vcm}
-C {lab_pin.sym} 380 540 0 0 {name=l96 lab=vdd}
+T {outputs to vcm: two menca_tg cells in menca_network, because a plain gate here lets the waking OTA pull them off vcm} 0 465 0 0 0.25 0.25 {}
 T {cmc to vbcm: minimum width, and a half-size dummy on preb takes back its charge} 480 465 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 540 0 0 {name=M11n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 510 0 0 {name=l97 lab=cmc}

@@ -21,11 +21,11 @@ out stays at vcm in both phases, so the feedback factor and the loop are the sam
 | Cell | View | Contents |
 |---|---|---|
 | menca_ota | xschem, from `xschem/menca_ota.py` | folded cascode, NMOS input pair, split CM sinks |
-| menca_cmfb | xschem, hand-written | switched-capacitor CMFB with its precharge switches |
+| menca_cmfb | xschem, hand-written | switched-capacitor CMFB with the precharge of cmc |
 | menca_bias | xschem, from `xschem/menca_bias.py` | wide-swing cascode bias from ibias, power-down and start-up |
 | menca_tg | xschem, from `xschem/menca_tg.py` | bootstrapped NMOS switch, one size for every main-path position |
 | menca_caparray | xschem, from `xschem/menca_caparray.py` | 2 x (8 C1 + 1 C2) units of 401 fF, with dummies |
-| menca_core | SPICE, hand-written | OTA, CMFB, 22 switches, array and estimated wire loads |
+| menca_core | SPICE, hand-written | OTA, CMFB, 24 switch cells (with the output precharge), array and estimated wire loads |
 | menca_analog | SPICE, hand-written | menca_core and menca_bias |
 
 The sequencer, the real-number model and the drawn core are not built yet; `signoff/pending`
@@ -34,10 +34,34 @@ sg13g2 logic and buffer cells on their transistor netlists (`bench/frame.spice`)
 
 ## Results
 
-All figures come from the schematic (xschem netlists with estimated wire loads), from the signoff
-run recorded in the bench-time table below. Each row is judged at every corner that the limits name.
+Each row is judged at every corner that the limits name. Figures from `signoff run signoff/menca.toml` of 2026-12-25 (signoff 1.6c), on the schematic
+(xschem netlists with estimated wire loads; no layout exists). Typical is tt, 1.2 V, 27 C; the other
+corners are slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V,
+85 C).
 
-RESULTS_TABLE
+| Row | Limit | Typical | Other corners | Status |
+|---|---|---|---|---|
+| gain_error | at most 1.5% | 1.42 to 1.45% over the four codes | fast_hot 1.39 to 1.42%, slow_cold 3.03 to 3.34%, slow_hot 6.70 to 7.41% | met at typical and fast_hot; pending at slow_cold and slow_hot (OTA gain) |
+| settling | at most 0.2% | 0.0019% | 0.0010 to 0.013% (slow_hot worst) | met |
+| offset | within +-2 mV, 3 sigma | -0.19 to +0.22 mV (30 mismatch samples) | typical only | met |
+| noise | at most 150 uVrms | 79.2 uVrms | 70.5 (slow_cold) to 87.9 (fast_hot) | met |
+| wakeup | at most 2 us | 1.1 us | 1.1 us at every corner | met |
+| pd_current | at most 2 uA | 0.005 uA | 0.0004 to 0.23 uA (fast_hot) | met; the sequencer's share is not in it |
+| power | at most 400 uW | 205.6 uW | typical only | met; the sequencer's share is not in it |
+| function_typical | at least 16 samples | 16 | typical only | met |
+| function | at least 6 samples | 6 | 6 at every corner | met |
+| stability_dm | at least 60 deg | 88.5 deg | 86.5 (fast_hot) to 98.0 (slow_cold) | met |
+| stability_cm | at least 45 deg | 91.4 deg | 91.0 (fast_hot) to 92.4 (slow_cold) | met |
+| startup | at most 500 ns | 323 ns | 323 (fast_hot) to 383 ns (slow_cold) | met |
+| model_gain | at most 0.05 dB | not built | | pending: no model yet |
+| hd3 (stretch) | at most -60 dBc | not built | | pending: no model yet |
+| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | not built | | pending: no sequencer yet |
+
+The planted fault c2_return_swapped (the inverting side's C2 returned to the wrong output) is
+caught: function falls from 6 to 0 samples. The verdict of that run is SIGNOFF OPEN, with every
+failing row on `signoff/pending`.
+
+![Gain error against the gain code](doc/gain_error.png) ![Wake-up](doc/wake.png)
 
 ## Running it
 
@@ -51,11 +75,30 @@ kit in `$PDK_ROOT` (default `/opt/pdk`).
 | `make` | netlists the leaves and runs the whole circuit at typical, printing its held samples |
 | `make test` | what `.ci/run` calls: netlists, unit tests, then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/menca.toml BENCH --corner typical` | one bench at one corner |
-| `make plots` | reruns the switch sweep and redraws `doc/tg_sweep.png` (needs matplotlib) |
+| `make plots` | reruns the switch sweep and redraws `doc/tg_sweep.png`, and draws `doc/gain_error.png` and `doc/wake.png` from the last signoff run (needs matplotlib) |
 
 pytest and matplotlib come from PyPI; `.ci/run` installs pytest.
 
-BENCH_TIMES
+### Bench times
+
+ngspice's own time for each run of the signoff run above (total elapsed time for the transient
+decks, analysis time for the AC and start-up decks, which print it through rusage). signoff runs
+them in parallel on 8 cores; the whole run took 5 min 54 s, the spec part 312 s and the fault
+42 s.
+
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| gain | 16 (4 codes x 4 corners) | 34.5 to 41.5 | 581 |
+| settle | 4 | 29.7 to 32.0 | 123 |
+| offset | 30 mismatch samples at typical | 13.7 to 18.4 | 476 |
+| noise | 4 | 0.9 to 1.3 | 4 |
+| wake | 4 | 112 to 120 | 472 |
+| pd | 4 | 1.5 to 2.0 | 7 |
+| power | 1 | 27.0 | 27 |
+| whole_codes | 1 | 79.2 | 79 |
+| whole | 4 | 31.8 to 36.3 | 137 |
+| stab | 4 | 21.8 to 91.3 | 159 |
+| bias_start | 4 | 5.5 to 5.8 | 23 |
 
 ## Files
 
@@ -66,4 +109,4 @@ BENCH_TIMES
 | `bench/` | ngspice decks, the bench frame and loop, and `measure.py`, which turns what a deck prints into figures |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, their cases, and the planted fault |
-| `doc/` | design notes, the design review table and the switch sweep plot |
+| `doc/` | datasheet, design notes, the design review table, and the plots with the scripts that draw them |

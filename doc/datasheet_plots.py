@@ -8,6 +8,7 @@ at each corner (the .meas lines heldN and t_heldN of each wake run.log).
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -18,7 +19,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'bench'))
 import measure  # noqa: E402
 
 CORNERS = ['typical', 'slow_cold', 'slow_hot', 'fast_hot']
-GAIN_ERROR_MAX = 1.5  # % (locked limit gain_error)
+LIMITS = Path(__file__).resolve().parents[1] / 'signoff' / 'menca.limits.toml'
+
+
+def limit_max(name):
+    """The max of a locked [[spec]] row."""
+    with open(LIMITS, 'rb') as limits:
+        rows = [row for row in tomllib.load(limits)['spec'] if row['name'] == name]
+    if len(rows) != 1 or 'max' not in rows[0]:
+        sys.exit(f'datasheet_plots: {LIMITS} has no single row {name} with a max')
+    return rows[0]['max']
 
 
 def gain_errors(spec):
@@ -66,7 +76,7 @@ def main():
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=72)
     for corner, rows in gain_errors(spec).items():
         axis.plot([6 * code for code, _ in rows], [value for _, value in rows], 'o-', label=corner)
-    axis.axhline(GAIN_ERROR_MAX, color='red', linestyle='--', label='limit')
+    axis.axhline(limit_max('gain_error'), color='red', linestyle='--', label='limit')
     axis.set_xlabel('gain (dB)')
     axis.set_xticks([0, 6, 12, 18])
     axis.set_ylabel('|gain error| (%)')
@@ -77,8 +87,9 @@ def main():
     for corner in CORNERS:
         times, held, settled = wake_samples(spec, corner)
         axis.plot(times, [(value - settled) * 1e3 for value in held], 'o-', label=corner)
-    axis.axvline(2.0, color='red', linestyle='--', label='wake-up limit')
-    axis.axhspan(-4, 4, color='green', alpha=0.1, label='0.5% of full scale')
+    axis.axvline(limit_max('wakeup'), color='red', linestyle='--', label='wake-up limit')
+    band = measure.WAKE_TOLERANCE * 1e3
+    axis.axhspan(-band, band, color='green', alpha=0.1, label='0.5% of full scale')
     axis.set_xlabel('time after release (us)')
     axis.set_ylabel('held sample - settled (mV)')
     axis.set_title('Wake-up from a 20 us sleep, code 3, schematic')

@@ -25,7 +25,8 @@ at the corner that shows the case.
      - The settling budget counts the source and input-switch resistance on C1 at wcs
        capacitance: 500 Ohm source, input switch at most 1 kOhm, gm at least 0.67 mS at
        slow_cold, slow_hot and fast_hot.
-     - settle at every corner, with the ADC holding the opposite sample: 0.04% at worst (slow_hot)
+     - settle at every corner, with the ADC holding the opposite sample: 0.013% at worst
+       (slow_hot; schematic, signoff run of the README)
    * - R2
      - A minimum-length transmission gate at vcm does not conduct at ss, 1.08 V, -40 C, and very
        long devices inject about 1 pC.
@@ -58,6 +59,7 @@ at the corner that shows the case.
        bootstrapped switch cells, since plain gates let the waking OTA pull them 25 mV off at
        slow_cold.
      - wake at every corner: 1.1 us, the first held sample within 1 mV of the settled value
+       (schematic, signoff run of the README)
    * - R6
      - With a fixed ibias the saturation voltages grow about 1.5 times from -40 to 85 C, so
        headroom and DC gain are worst hot at low supply, which the fast corner hid.
@@ -110,7 +112,9 @@ at the corner that shows the case.
        drops in cycle 12 of every frame. The bench frame does this today; the sequencer must do the
        same.
      - wake at every corner starts from the sleep's DC state, where the bootstraps have leaked; at
-       slow_cold it takes 1.1 us with the renewal and took 1.6 us without it (one run outside CI);
+       slow_cold it takes 1.1 us with the renewal (schematic, signoff run of the README) and took
+       1.6 us without it (one schematic run outside CI, made before the output precharge and the
+       wake measurement were changed, not repeated since);
        seq_bench (not yet covered)
    * - S2
      - The gain error row has only a maximum, and finite OTA gain always makes the error

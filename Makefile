@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists whole test unit signoff tg_sweep plots clean
+.PHONY: all netlists layout whole test unit signoff tg_sweep plots clean
 
 all: whole
 
@@ -25,6 +25,16 @@ build/netlist/%.spice: xschem/%.sch
 # every leaf but menca_cmfb is typed out from the device table in its script
 xschem/menca_%.sch: xschem/menca_%.py xschem/draw.py
 	$(PYTHON) $<
+
+# the drawn core, built from its Magic script; no GDS is committed
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/menca_core.gds
+
+build/layout/menca_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/menca_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/magic.log; exit 1; }
 
 whole: netlists
 	signoff sim signoff/menca.toml whole --corner typical

@@ -4,144 +4,174 @@ K {}
 V {}
 S {}
 E {}
-T {Switched-capacitor CMFB: Cc senses the output CM on cmc, Cs refreshes it with vcm - vbcm each frame} -400 -520 0 0 0.4 0.4 {}
-T {cm_pre parks cmc at vbcm here and both outputs at vcm in menca_network, so Cc and Cs start at the right charge} -400 -490 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -420 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -400 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -380 0 0 {name=p3 lab=outp}
-C {iopin.sym} -400 -360 0 0 {name=p4 lab=outn}
-C {opin.sym} -400 -340 0 0 {name=p5 lab=cmc}
-C {ipin.sym} -400 -320 0 0 {name=p6 lab=vcm}
-C {ipin.sym} -400 -300 0 0 {name=p7 lab=vbcm}
-C {ipin.sym} -400 -280 0 0 {name=p8 lab=phi1}
-C {ipin.sym} -400 -260 0 0 {name=p9 lab=phi2}
-C {ipin.sym} -400 -240 0 0 {name=p10 lab=cm_pre}
+T {Switched-capacitor common-mode feedback} -680 -470 0 0 0.5 0.5 {}
+T {cm_pre parks cmc at vbcm here and both outputs at vcm in menca_network, so Cc and Cs wake with the right charge} -680 -430 0 0 0.25 0.25 {}
+C {iopin.sym} -400 170 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -400 320 0 1 {name=p2 lab=vss}
+C {iopin.sym} -680 -300 0 1 {name=p3 lab=outp}
+C {iopin.sym} 680 -300 0 0 {name=p4 lab=outn}
+C {opin.sym} 0 -380 3 0 {name=p5 lab=cmc}
+C {ipin.sym} -680 50 0 0 {name=p6 lab=vcm}
+C {ipin.sym} -80 110 0 0 {name=p7 lab=vbcm}
+C {ipin.sym} -360 245 0 0 {name=p8 lab=phi1}
+C {ipin.sym} -80 245 0 0 {name=p9 lab=phi2}
+C {ipin.sym} 200 245 0 0 {name=p10 lab=cm_pre}
 
-T {phase inverters} 0 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mi1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=phi1b}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=phi1}
-C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=Mi1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -410 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} -20 -380 0 0 {name=l6 lab=phi1}
-C {lab_pin.sym} 20 -350 0 0 {name=l7 lab=phi1b}
-C {lab_pin.sym} 20 -380 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -300 0 0 {name=Mi2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -330 0 0 {name=l9 lab=phi2b}
-C {lab_pin.sym} 140 -300 0 0 {name=l10 lab=phi2}
-C {lab_pin.sym} 180 -270 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 180 -300 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -380 0 0 {name=Mi2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -410 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 140 -380 0 0 {name=l14 lab=phi2}
-C {lab_pin.sym} 180 -350 0 0 {name=l15 lab=phi2b}
-C {lab_pin.sym} 180 -380 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 0 {name=Mi3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -330 0 0 {name=l17 lab=preb}
-C {lab_pin.sym} 300 -300 0 0 {name=l18 lab=cm_pre}
-C {lab_pin.sym} 340 -270 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 340 -300 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -380 0 0 {name=Mi3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -410 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 300 -380 0 0 {name=l22 lab=cm_pre}
-C {lab_pin.sym} 340 -350 0 0 {name=l23 lab=preb}
-C {lab_pin.sym} 340 -380 0 0 {name=l24 lab=vdd}
+T {150 fF: CM divider gain 0.9 against the cmc gate load} -620 -350 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -300 1 0 {name=Ccp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -300 3 0 {name=Ccn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+N -680 -300 -560 -300 {lab=outp}
+N -560 -300 -330 -300 {lab=outp}
+N -560 -300 -560 -170 {lab=outp}
+N 330 -300 560 -300 {lab=outn}
+N 560 -300 680 -300 {lab=outn}
+N 560 -300 560 -170 {lab=outn}
+N -270 -300 0 -300 {lab=cmc}
+N 0 -300 270 -300 {lab=cmc}
+N 0 -380 0 -300 {lab=cmc}
+N 0 -300 0 -200 {lab=cmc}
+N 0 -200 0 -70 {lab=cmc}
+N -260 -200 0 -200 {lab=cmc}
+N 0 -200 260 -200 {lab=cmc}
+N -260 -200 -260 -170 {lab=cmc}
+N 260 -200 260 -170 {lab=cmc}
 
-T {sense caps, top plate on the high-impedance cmc} 0 -160 0 0 0.3 0.3 {}
-T {150 fF: CM divider gain 0.9 against the cmc gate load} 0 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -60 0 0 {name=Ccp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -90 0 0 {name=l25 lab=cmc}
-C {lab_pin.sym} 0 -30 0 0 {name=l26 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 120 -60 0 0 {name=Ccn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 120 -90 0 0 {name=l27 lab=cmc}
-C {lab_pin.sym} 120 -30 0 0 {name=l28 lab=outn}
+T {TG at the output level, 40 fF settles in well under 1 ns} -540 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 -140 0 0 {name=M1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -600 -140 0 0 {name=l1 lab=phi1}
+C {lab_pin.sym} -560 -140 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -140 0 0 {name=M1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -440 -140 0 0 {name=l3 lab=phi1b}
+C {lab_pin.sym} -400 -140 0 1 {name=l4 lab=vdd}
+N -560 -170 -400 -170 {lab=outp}
+N -560 -110 -400 -110 {lab=sp_o}
+N -400 -110 -400 -60 {lab=sp_o}
+N -400 -60 -400 -10 {lab=sp_o}
+N -400 -60 -360 -60 {lab=sp_o}
+N -560 -10 -400 -10 {lab=sp_o}
+C {lab_pin.sym} -560 -110 0 0 {name=l39 lab=sp_o}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 20 2 1 {name=M5n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -600 20 0 0 {name=l5 lab=phi2}
+C {lab_pin.sym} -560 20 0 1 {name=l6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 20 2 1 {name=M5p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -440 20 0 0 {name=l7 lab=phi2b}
+C {lab_pin.sym} -400 20 0 1 {name=l8 lab=vdd}
+N -680 50 -560 50 {lab=vcm}
+N -560 50 -400 50 {lab=vcm}
 
-T {refresh caps, Cc/4, so the output load stays small} 300 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -60 0 0 {name=Csp model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -90 0 0 {name=l29 lab=sp_c}
-C {lab_pin.sym} 300 -30 0 0 {name=l30 lab=sp_o}
-C {sg13g2_pr/cap_cmim.sym} 420 -60 0 0 {name=Csn model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 420 -90 0 0 {name=l31 lab=sn_c}
-C {lab_pin.sym} 420 -30 0 0 {name=l32 lab=sn_o}
+T {Cs 40 fF (Cc/4) keeps the output load small} -380 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -330 -60 1 0 {name=Csp model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 330 -60 3 0 {name=Csn model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 
-T {phi1: Cs across output and cmc} 0 60 0 0 0.3 0.3 {}
-T {TG at the output level, 40 fF settles in well under 1 ns} 0 85 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l33 lab=outp}
-C {lab_pin.sym} -20 160 0 0 {name=l34 lab=phi1}
-C {lab_pin.sym} 20 190 0 0 {name=l35 lab=sp_o}
-C {lab_pin.sym} 20 160 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 160 0 0 {name=M1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 130 0 0 {name=l37 lab=outp}
-C {lab_pin.sym} 100 160 0 0 {name=l38 lab=phi1b}
-C {lab_pin.sym} 140 190 0 0 {name=l39 lab=sp_o}
-C {lab_pin.sym} 140 160 0 0 {name=l40 lab=vdd}
-T {NMOS alone: cmc sits near vbcm, well below vdd - VTN} 240 85 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 160 0 0 {name=M2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 130 0 0 {name=l41 lab=cmc}
-C {lab_pin.sym} 220 160 0 0 {name=l42 lab=phi1}
-C {lab_pin.sym} 260 190 0 0 {name=l43 lab=sp_c}
-C {lab_pin.sym} 260 160 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 160 0 0 {name=M3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 130 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 340 160 0 0 {name=l46 lab=phi1}
-C {lab_pin.sym} 380 190 0 0 {name=l47 lab=sn_o}
-C {lab_pin.sym} 380 160 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=M3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 130 0 0 {name=l49 lab=outn}
-C {lab_pin.sym} 460 160 0 0 {name=l50 lab=phi1b}
-C {lab_pin.sym} 500 190 0 0 {name=l51 lab=sn_o}
-C {lab_pin.sym} 500 160 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=M4n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 130 0 0 {name=l53 lab=cmc}
-C {lab_pin.sym} 580 160 0 0 {name=l54 lab=phi1}
-C {lab_pin.sym} 620 190 0 0 {name=l55 lab=sn_c}
-C {lab_pin.sym} 620 160 0 0 {name=l56 lab=vss}
+T {NMOS alone: cmc sits near vbcm, well below vdd - VTN} 20 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 -140 0 0 {name=M2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -300 -140 0 0 {name=l9 lab=phi1}
+C {lab_pin.sym} -260 -140 0 1 {name=l10 lab=vss}
+N -260 -110 -260 -60 {lab=sp_c}
+N -260 -60 -260 -10 {lab=sp_c}
+N -300 -60 -260 -60 {lab=sp_c}
+C {lab_pin.sym} -260 -60 0 1 {name=l40 lab=sp_c}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 20 2 1 {name=M6n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -300 20 0 0 {name=l11 lab=phi2}
+C {lab_pin.sym} -260 20 0 1 {name=l12 lab=vss}
+N -260 50 0 50 {lab=vbcm}
+N 0 50 260 50 {lab=vbcm}
+N 0 -10 0 50 {lab=vbcm}
+N 0 50 0 110 {lab=vbcm}
+N -80 110 0 110 {lab=vbcm}
 
-T {phi2: Cs charged to vcm - vbcm} 0 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=M5n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 310 0 0 {name=l57 lab=vcm}
-C {lab_pin.sym} -20 340 0 0 {name=l58 lab=phi2}
-C {lab_pin.sym} 20 370 0 0 {name=l59 lab=sp_o}
-C {lab_pin.sym} 20 340 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 340 0 0 {name=M5p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 310 0 0 {name=l61 lab=vcm}
-C {lab_pin.sym} 100 340 0 0 {name=l62 lab=phi2b}
-C {lab_pin.sym} 140 370 0 0 {name=l63 lab=sp_o}
-C {lab_pin.sym} 140 340 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 340 0 0 {name=M6n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 310 0 0 {name=l65 lab=vbcm}
-C {lab_pin.sym} 220 340 0 0 {name=l66 lab=phi2}
-C {lab_pin.sym} 260 370 0 0 {name=l67 lab=sp_c}
-C {lab_pin.sym} 260 340 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 340 0 0 {name=M7n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 310 0 0 {name=l69 lab=vcm}
-C {lab_pin.sym} 340 340 0 0 {name=l70 lab=phi2}
-C {lab_pin.sym} 380 370 0 0 {name=l71 lab=sn_o}
-C {lab_pin.sym} 380 340 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 340 0 0 {name=M7p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 310 0 0 {name=l73 lab=vcm}
-C {lab_pin.sym} 460 340 0 0 {name=l74 lab=phi2b}
-C {lab_pin.sym} 500 370 0 0 {name=l75 lab=sn_o}
-C {lab_pin.sym} 500 340 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=M8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 310 0 0 {name=l77 lab=vbcm}
-C {lab_pin.sym} 580 340 0 0 {name=l78 lab=phi2}
-C {lab_pin.sym} 620 370 0 0 {name=l79 lab=sn_c}
-C {lab_pin.sym} 620 340 0 0 {name=l80 lab=vss}
+T {cmc to vbcm: minimum width, the half-size dummy on preb takes back its charge} 20 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -40 0 0 {name=M11n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 -40 0 0 {name=l13 lab=cm_pre}
+C {lab_pin.sym} 0 -40 0 1 {name=l14 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -40 0 0 {name=M11d l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -40 0 0 {name=l15 lab=preb}
+C {lab_pin.sym} 160 -40 0 1 {name=l16 lab=vss}
+N 0 -70 160 -70 {lab=cmc}
+N 160 -70 200 -70 {lab=cmc}
+N 200 -70 200 -10 {lab=cmc}
+N 200 -10 160 -10 {lab=cmc}
 
-T {precharge in power-down and the 25-cycle wait} 0 440 0 0 0.3 0.3 {}
-T {outputs to vcm: two menca_tg cells in menca_network, because a plain gate here lets the waking OTA pull them off vcm} 0 465 0 0 0.25 0.25 {}
-T {cmc to vbcm: minimum width, and a half-size dummy on preb takes back its charge} 480 465 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 540 0 0 {name=M11n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 510 0 0 {name=l97 lab=cmc}
-C {lab_pin.sym} 460 540 0 0 {name=l98 lab=cm_pre}
-C {lab_pin.sym} 500 570 0 0 {name=l99 lab=vbcm}
-C {lab_pin.sym} 500 540 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M11d l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 510 0 0 {name=l101 lab=cmc}
-C {lab_pin.sym} 580 540 0 0 {name=l102 lab=preb}
-C {lab_pin.sym} 620 570 0 0 {name=l103 lab=cmc}
-C {lab_pin.sym} 620 540 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -140 0 1 {name=M4n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 -140 0 1 {name=l17 lab=phi1}
+C {lab_pin.sym} 260 -140 0 0 {name=l18 lab=vss}
+N 260 -110 260 -60 {lab=sn_c}
+N 260 -60 260 -10 {lab=sn_c}
+N 260 -60 300 -60 {lab=sn_c}
+C {lab_pin.sym} 260 -60 0 0 {name=l41 lab=sn_c}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 20 2 0 {name=M8n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 20 0 1 {name=l19 lab=phi2}
+C {lab_pin.sym} 260 20 0 0 {name=l20 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -140 0 1 {name=M3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -140 0 1 {name=l21 lab=phi1}
+C {lab_pin.sym} 560 -140 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -140 0 1 {name=M3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -140 0 1 {name=l23 lab=phi1b}
+C {lab_pin.sym} 400 -140 0 0 {name=l24 lab=vdd}
+N 400 -170 560 -170 {lab=outn}
+N 400 -110 560 -110 {lab=sn_o}
+N 400 -110 400 -60 {lab=sn_o}
+N 400 -60 400 -10 {lab=sn_o}
+N 360 -60 400 -60 {lab=sn_o}
+N 400 -10 560 -10 {lab=sn_o}
+C {lab_pin.sym} 560 -110 0 1 {name=l42 lab=sn_o}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 20 2 0 {name=M7n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 20 0 1 {name=l25 lab=phi2}
+C {lab_pin.sym} 560 20 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 20 2 0 {name=M7p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 20 0 1 {name=l27 lab=phi2b}
+C {lab_pin.sym} 400 20 0 0 {name=l28 lab=vdd}
+N 400 50 560 50 {lab=vcm}
+N 560 50 680 50 {lab=vcm}
+C {lab_pin.sym} 680 50 0 1 {name=l29 lab=vcm}
+
+T {phase inverters, minimum size: they drive switch gates only} -400 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 200 0 0 {name=Mi1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -260 200 0 1 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 290 0 0 {name=Mi1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 290 0 1 {name=l31 lab=vss}
+N -260 230 -260 245 {lab=phi1b}
+N -260 245 -260 260 {lab=phi1b}
+N -260 245 -220 245 {lab=phi1b}
+C {lab_pin.sym} -220 245 0 1 {name=l32 lab=phi1b}
+N -300 200 -320 200 {lab=phi1}
+N -320 200 -320 245 {lab=phi1}
+N -320 245 -320 290 {lab=phi1}
+N -320 290 -300 290 {lab=phi1}
+N -360 245 -320 245 {lab=phi1}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mi2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 200 0 1 {name=l33 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 290 0 0 {name=Mi2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l34 lab=vss}
+N 20 230 20 245 {lab=phi2b}
+N 20 245 20 260 {lab=phi2b}
+N 20 245 60 245 {lab=phi2b}
+C {lab_pin.sym} 60 245 0 1 {name=l35 lab=phi2b}
+N -20 200 -40 200 {lab=phi2}
+N -40 200 -40 245 {lab=phi2}
+N -40 245 -40 290 {lab=phi2}
+N -40 290 -20 290 {lab=phi2}
+N -80 245 -40 245 {lab=phi2}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 200 0 0 {name=Mi3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 200 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 290 0 0 {name=Mi3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 290 0 1 {name=l37 lab=vss}
+N 300 230 300 245 {lab=preb}
+N 300 245 300 260 {lab=preb}
+N 300 245 340 245 {lab=preb}
+C {lab_pin.sym} 340 245 0 1 {name=l38 lab=preb}
+N 260 200 240 200 {lab=cm_pre}
+N 240 200 240 245 {lab=cm_pre}
+N 240 245 240 290 {lab=cm_pre}
+N 240 290 260 290 {lab=cm_pre}
+N 200 245 240 245 {lab=cm_pre}
+
+N -400 170 -260 170 {lab=vdd}
+N -260 170 20 170 {lab=vdd}
+N 20 170 300 170 {lab=vdd}
+N -400 320 -260 320 {lab=vss}
+N -260 320 20 320 {lab=vss}
+N 20 320 300 320 {lab=vss}

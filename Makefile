@@ -32,6 +32,7 @@ layout: build/layout/menca_core.gds
 
 build/layout/menca_core.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/menca_core.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/magic.log; exit 1; }

@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := menca_ota menca_cmfb menca_bias menca_tg menca_caparray
+LEAVES := menca_ota menca_cmfb menca_bias menca_tg menca_rst menca_caparray
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -1,7 +1,7 @@
 * Bench stand-in for the sequencer's frame, and the ADC model
 
 * phases through the kit's logic and buffers, from raw bench edges
-.subckt bench_phases vdd vss r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh en0 en1 en2 en3
+.subckt bench_phases vdd vss r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd en0 en1 en2 en3
 + phi1 phi1a phi2 sample cm_pre bias_pd sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
 xb_phi1 phi1 r_phi1 vdd vss sg13g2_buf_2
 xb_phi1a phi1a r_phi1a vdd vss sg13g2_buf_2
@@ -10,8 +10,7 @@ xb_sample sample r_sample vdd vss sg13g2_buf_2
 xb_pre cm_pre r_cm_pre vdd vss sg13g2_buf_2
 xb_pd bias_pd r_pd vdd vss sg13g2_buf_2
 
-* sin_g = phi2 and en_g, sri_g = phi1 or not en_g; a parked group's sri_g also drops while r_fresh
-* is low, once a frame, so that its switch's bootstrap is renewed
+* sin_g = phi2 and en_g, sri_g = phi1 or not en_g
 xi0 enb0 en0 vdd vss sg13g2_inv_1
 xi1 enb1 en1 vdd vss sg13g2_inv_1
 xi2 enb2 en2 vdd vss sg13g2_inv_1
@@ -20,14 +19,10 @@ xa0 sin_r0 r_phi2 en0 vdd vss sg13g2_and2_1
 xa1 sin_r1 r_phi2 en1 vdd vss sg13g2_and2_1
 xa2 sin_r2 r_phi2 en2 vdd vss sg13g2_and2_1
 xa3 sin_r3 r_phi2 en3 vdd vss sg13g2_and2_1
-xk0 park0 enb0 r_fresh vdd vss sg13g2_and2_1
-xk1 park1 enb1 r_fresh vdd vss sg13g2_and2_1
-xk2 park2 enb2 r_fresh vdd vss sg13g2_and2_1
-xk3 park3 enb3 r_fresh vdd vss sg13g2_and2_1
-xo0 sri_r0 r_phi1 park0 vdd vss sg13g2_or2_1
-xo1 sri_r1 r_phi1 park1 vdd vss sg13g2_or2_1
-xo2 sri_r2 r_phi1 park2 vdd vss sg13g2_or2_1
-xo3 sri_r3 r_phi1 park3 vdd vss sg13g2_or2_1
+xo0 sri_r0 r_phi1 enb0 vdd vss sg13g2_or2_1
+xo1 sri_r1 r_phi1 enb1 vdd vss sg13g2_or2_1
+xo2 sri_r2 r_phi1 enb2 vdd vss sg13g2_or2_1
+xo3 sri_r3 r_phi1 enb3 vdd vss sg13g2_or2_1
 xb_sin0 sin0 sin_r0 vdd vss sg13g2_buf_2
 xb_sin1 sin1 sin_r1 vdd vss sg13g2_buf_2
 xb_sin2 sin2 sin_r2 vdd vss sg13g2_buf_2
@@ -39,26 +34,22 @@ xb_sri3 sri3 sri_r3 vdd vss sg13g2_buf_2
 .ends bench_phases
 
 * raw edges of the plan's frame after a release at trel: bias_pd 2 cycles later, cm_pre 25 cycles
-* after that, then the frame from cycle 13, so cycle 0 of the first frame starts at trel + 880 ns.
-* A sleep leaks the bootstraps of the switches held closed, so phi1, phi1a, cm_pre and the parked
-* groups' refresh drop for one cycle as bias_pd falls; the refresh then drops in every cycle 12.
-.subckt bench_frame r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh params: trel=100n
+* after that, then the frame from cycle 13, so cycle 0 of the first frame starts at trel + 880 ns
+.subckt bench_frame r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd params: trel=100n
 .param tb={trel+40n} tc={trel+540n} t0={trel+880n}
 vr_phi2 r_phi2 0 PULSE(0 {vdd} {t0} 200p 200p {240n-200p} 500n)
 * sample drives only the ADC model; its 1 ns edges are the ADC's, see bench_adc
 vr_sample r_sample 0 PULSE(0 {vdd} {t0} 1n 1n {220n-1n} 500n)
-vr_phi1 r_phi1 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0-20n} {vdd} {t0-19.8n} 0
+vr_phi1 r_phi1 0 PWL(0 {vdd} {t0-20n} {vdd} {t0-19.8n} 0
 + {t0+260n} 0 {t0+260.2n} {vdd} {t0+480n} {vdd}) r={t0-20n}
-vr_phi1a r_phi1a 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0-40n} {vdd} {t0-39.8n} 0
+vr_phi1a r_phi1a 0 PWL(0 {vdd} {t0-40n} {vdd} {t0-39.8n} 0
 + {t0+260n} 0 {t0+260.2n} {vdd} {t0+460n} {vdd}) r={t0-40n}
-vr_fresh r_fresh 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0+240n} {vdd} {t0+240.2n} 0
-+ {t0+260n} 0 {t0+260.2n} {vdd} {t0+740n} {vdd}) r={t0+240n}
-vr_pre r_cm_pre 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {tc} {vdd} {tc+0.2n} 0)
+vr_pre r_cm_pre 0 PULSE({vdd} 0 {tc} 200p 200p 1 2)
 vr_pd r_pd 0 PULSE({vdd} 0 {tb} 200p 200p 1 2)
 .ends bench_frame
 
 * the IP on its bench: supplies through 1 ohm, vcm through 100 ohm, the mixer's 500 ohm, ibias from trel
-.subckt bench_rig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
+.subckt bench_rig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd
 + outp outn heldp heldn params: trel=100n
 rsup vsup vdda 1
 rgnd vssa 0 1
@@ -68,7 +59,7 @@ rvcm vcm_src vcm 100
 iib vbsrc ibias PULSE(0 10u {trel} 200p 200p 1 2)
 rinp inp_src inp 500
 rinn inn_src inn 500
-xphases vbench 0 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh en0 en1 en2 en3
+xphases vbench 0 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd en0 en1 en2 en3
 + phi1 phi1a phi2 sample cm_pre bias_pd sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3 bench_phases
 xdut vdda vssa inp inn outp outn vcm ibias bias_pd phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
 + menca_analog

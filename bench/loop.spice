@@ -17,19 +17,15 @@ vinn inn_src 0 {vic}
 rinp inp_src inp 500 noisy=0
 rinn inn_src inn 500 noisy=0
 
-* phases held. An operating point sees a bootstrap leaked away, so the switch cells run from vsw,
-* the level their bootstrap gives a closed gate in a fresh phase (V(a) + 0.85 to 0.9 vdd in menca_tg's
-* own transients), and the held phases swing to it; the CMFB's switches then see gates a little
-* above vdd, which only lowers their resistance
-vsw vsw 0 {vcm+0.87*vdd}
-vphi1 phi1 0 {(1-amp)*(vcm+0.87*vdd)}
-vphi1a phi1a 0 {(1-amp)*(vcm+0.87*vdd)}
-vphi2 phi2 0 {amp*(vcm+0.87*vdd)}
+* phases held at plain logic levels
+vphi1 phi1 0 {(1-amp)*vdd}
+vphi1a phi1a 0 {(1-amp)*vdd}
+vphi2 phi2 0 {amp*vdd}
 vpre cm_pre 0 0
 
 xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm menca_bias
 xota vdda vssa top_p top_m ota_outp ota_outn cmc vbt vbn vbnc vbp vbpc menca_ota
-xnetwork vdda vssa vsw inp inn outp outn top_m top_p cmc vcm vbcm
+xnetwork vdda vssa inp inn outp outn top_m top_p cmc vcm vbcm
 + phi1 phi1a phi2 cm_pre phi2 phi2 phi2 phi2 phi1 phi1 phi1 phi1 menca_network
 
 * break: injection sources between the OTA and its load

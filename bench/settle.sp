@@ -22,10 +22,8 @@ ven1 en1 0 {vdd}
 ven2 en2 0 {vdd}
 ven3 en3 0 {vdd}
 
-* the wake sequence of bench_frame, then two normal frames and two stretched ones; every group is
-* in at 18 dB, so r_fresh drops only for the renewal after the release
+* the wake sequence of bench_frame, then two normal frames and two stretched ones
 vr_pd r_pd 0 PULSE({vdd} 0 {tb} 200p 200p 1 2)
-vr_fresh r_fresh 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd})
 vr_pre r_cm_pre 0 PULSE({vdd} 0 {tc} 200p 200p 1 2)
 vr_phi2 r_phi2 0 PWL(0 0 {t0} 0 {t0+0.2n} {vdd} {t0+240n} {vdd} {t0+240.2n} 0
 + {t1} 0 {t1+0.2n} {vdd} {t1+240n} {vdd} {t1+240.2n} 0
@@ -35,15 +33,15 @@ vr_sample r_sample 0 PWL(0 0 {t0} 0 {t0+0.2n} {vdd} {t0+220n} {vdd} {t0+220.2n} 
 + {t1} 0 {t1+0.2n} {vdd} {t1+220n} {vdd} {t1+220.2n} 0
 + {t2} 0 {t2+0.2n} {vdd} {t2+2000n} {vdd} {t2+2000.2n} 0
 + {t3} 0 {t3+0.2n} {vdd} {t3+2000n} {vdd} {t3+2000.2n} 0)
-vr_phi1 r_phi1 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0-20n} {vdd} {t0-19.8n} 0
+vr_phi1 r_phi1 0 PWL(0 {vdd} {t0-20n} {vdd} {t0-19.8n} 0
 + {t0+260n} 0 {t0+260.2n} {vdd} {t0+480n} {vdd} {t0+480.2n} 0
 + {t1+260n} 0 {t1+260.2n} {vdd} {t1+480n} {vdd} {t1+480.2n} 0
 + {t2+2040n} 0 {t2+2040.2n} {vdd} {t2+2260n} {vdd} {t2+2260.2n} 0)
-vr_phi1a r_phi1a 0 PWL(0 {vdd} {tb} {vdd} {tb+0.2n} 0 {tb+20n} 0 {tb+20.2n} {vdd} {t0-40n} {vdd} {t0-39.8n} 0
+vr_phi1a r_phi1a 0 PWL(0 {vdd} {t0-40n} {vdd} {t0-39.8n} 0
 + {t0+260n} 0 {t0+260.2n} {vdd} {t0+460n} {vdd} {t0+460.2n} 0
 + {t1+260n} 0 {t1+260.2n} {vdd} {t1+460n} {vdd} {t1+460.2n} 0
 + {t2+2040n} 0 {t2+2040.2n} {vdd} {t2+2240n} {vdd} {t2+2240.2n} 0)
-xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
+xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd
 + outp outn heldp heldn bench_rig trel={trel}
 
 * 2 ns step limit: 5 ns held the samples of a 0.2 ns limit within 10 uV but stopped some runs

@@ -14,8 +14,8 @@ ven0 en0 0 {vdd}
 ven1 en1 0 {vdd}
 ven2 en2 0 {vdd}
 ven3 en3 0 {vdd}
-xframe r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh bench_frame trel={trel}
-xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
+xframe r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd bench_frame trel={trel}
+xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd
 + outp outn heldp heldn bench_rig trel={trel}
 
 * 2 ns step limit: 5 ns held the samples of a 0.2 ns limit within 10 uV but stopped some runs

@@ -3,54 +3,68 @@
 .subckt menca_core vdda vssa inp inn outp outn vcm vbt vbn vbnc vbp vbpc vbcm
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
 xota vdda vssa top_p top_m outp outn cmc vbt vbn vbnc vbp vbpc menca_ota
-xnetwork vdda vssa vdda inp inn outp outn top_m top_p cmc vcm vbcm
+xnetwork vdda vssa inp inn outp outn top_m top_p cmc vcm vbcm
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3 menca_network
 .ends menca_core
 
-* everything around the OTA; the stab and noise benches break the loop at its outputs here. vdds
-* feeds the switch cells alone, so that those benches can hold a closed switch's gate where its
-* bootstrap puts it; menca_core ties it to vdda
-.subckt menca_network vdda vssa vdds inp inn outp outn top_m top_p cmc vcm vbcm
+* everything around the OTA; the stab and noise benches break the loop at its outputs here
+.subckt menca_network vdda vssa inp inn outp outn top_m top_p cmc vcm vbcm
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
 xcmfb vdda vssa outp outn cmc vcm vbcm phi1 phi2 cm_pre menca_cmfb
 
-* precharge: cm_pre holds both outputs at vcm while the OTA wakes against them. A plain gate here
-* (17 kOhm at slow_cold) let the OTA pull them 25 mV off, so these are switch cells like the rest
-xpre_p vcm outp cm_pre vdds vssa menca_tg
-xpre_n vcm outn cm_pre vdds vssa menca_tg
+* precharge: cm_pre holds both outputs at vcm while the OTA wakes against them. One unit each
+* (2.2 kOhm at worst) keeps the outputs within a few mV and adds little junction to the output
+xpre_p vcm outp cm_pre vdda vssa menca_tg
+xpre_n vcm outn cm_pre vdda vssa menca_tg
 
 * array: the m side sits on the inverting input, takes inn and returns C2 from outp
 xarray top_m top_p bm0 bm1 bm2 bm3 bp0 bp1 bp2 bp3 c2m c2p vssa menca_caparray
 
-* input switches
-xsin_m0 inn bm0 sin0 vdds vssa menca_tg
-xsin_m1 inn bm1 sin1 vdds vssa menca_tg
-xsin_m2 inn bm2 sin2 vdds vssa menca_tg
-xsin_m3 inn bm3 sin3 vdds vssa menca_tg
-xsin_p0 inp bp0 sin0 vdds vssa menca_tg
-xsin_p1 inp bp1 sin1 vdds vssa menca_tg
-xsin_p2 inp bp2 sin2 vdds vssa menca_tg
-xsin_p3 inp bp3 sin3 vdds vssa menca_tg
+* input switches, one unit per unit capacitor
+xsin_m0 inn bm0 sin0 vdda vssa menca_tg
+xsin_m1 inn bm1 sin1 vdda vssa menca_tg
+xsin_m2a inn bm2 sin2 vdda vssa menca_tg
+xsin_m2b inn bm2 sin2 vdda vssa menca_tg
+xsin_m3a inn bm3 sin3 vdda vssa menca_tg
+xsin_m3b inn bm3 sin3 vdda vssa menca_tg
+xsin_m3c inn bm3 sin3 vdda vssa menca_tg
+xsin_m3d inn bm3 sin3 vdda vssa menca_tg
+xsin_p0 inp bp0 sin0 vdda vssa menca_tg
+xsin_p1 inp bp1 sin1 vdda vssa menca_tg
+xsin_p2a inp bp2 sin2 vdda vssa menca_tg
+xsin_p2b inp bp2 sin2 vdda vssa menca_tg
+xsin_p3a inp bp3 sin3 vdda vssa menca_tg
+xsin_p3b inp bp3 sin3 vdda vssa menca_tg
+xsin_p3c inp bp3 sin3 vdda vssa menca_tg
+xsin_p3d inp bp3 sin3 vdda vssa menca_tg
 
 * reference switches; a group left out by the code stays here in both phases
-xsri_m0 vcm bm0 sri0 vdds vssa menca_tg
-xsri_m1 vcm bm1 sri1 vdds vssa menca_tg
-xsri_m2 vcm bm2 sri2 vdds vssa menca_tg
-xsri_m3 vcm bm3 sri3 vdds vssa menca_tg
-xsri_p0 vcm bp0 sri0 vdds vssa menca_tg
-xsri_p1 vcm bp1 sri1 vdds vssa menca_tg
-xsri_p2 vcm bp2 sri2 vdds vssa menca_tg
-xsri_p3 vcm bp3 sri3 vdds vssa menca_tg
+xsri_m0 vcm bm0 sri0 vdda vssa menca_tg
+xsri_m1 vcm bm1 sri1 vdda vssa menca_tg
+xsri_m2a vcm bm2 sri2 vdda vssa menca_tg
+xsri_m2b vcm bm2 sri2 vdda vssa menca_tg
+xsri_m3a vcm bm3 sri3 vdda vssa menca_tg
+xsri_m3b vcm bm3 sri3 vdda vssa menca_tg
+xsri_m3c vcm bm3 sri3 vdda vssa menca_tg
+xsri_m3d vcm bm3 sri3 vdda vssa menca_tg
+xsri_p0 vcm bp0 sri0 vdda vssa menca_tg
+xsri_p1 vcm bp1 sri1 vdda vssa menca_tg
+xsri_p2a vcm bp2 sri2 vdda vssa menca_tg
+xsri_p2b vcm bp2 sri2 vdda vssa menca_tg
+xsri_p3a vcm bp3 sri3 vdda vssa menca_tg
+xsri_p3b vcm bp3 sri3 vdda vssa menca_tg
+xsri_p3c vcm bp3 sri3 vdda vssa menca_tg
+xsri_p3d vcm bp3 sri3 vdda vssa menca_tg
 
 * CDS reset: each OTA input to its own output, so C1 and C2 store the offset
-xrst_m outp top_m phi1a vdds vssa menca_tg
-xrst_p outn top_p phi1a vdds vssa menca_tg
+xrst_m outp top_m phi1a vcm vdda vssa menca_rst
+xrst_p outn top_p phi1a vcm vdda vssa menca_rst
 
-* C2 free plate: vcm in reset, the output in amplification
-xc2r_m vcm c2m phi1 vdds vssa menca_tg
-xc2r_p vcm c2p phi1 vdds vssa menca_tg
-xc2f_m outp c2m phi2 vdds vssa menca_tg
-xc2f_p outn c2p phi2 vdds vssa menca_tg
+* C2 free plate: vcm in reset, the output in amplification; one unit gives R.C2 under 1 ns
+xc2r_m vcm c2m phi1 vdda vssa menca_tg
+xc2r_p vcm c2p phi1 vdda vssa menca_tg
+xc2f_m outp c2m phi2 vdda vssa menca_tg
+xc2f_p outn c2p phi2 vdda vssa menca_tg
 
 * estimated wire loads, until the drawn core replaces them
 * virtual ground: nine top plates, the OTA gate and two switch ends

@@ -22,7 +22,7 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
-# every leaf but menca_cmfb is typed out from the device table in its script
+# menca_ota, menca_bias and menca_caparray are typed out from the device tables in their scripts
 xschem/menca_%.sch: xschem/menca_%.py xschem/draw.py
 	$(PYTHON) $<
 

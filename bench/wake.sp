@@ -1,6 +1,5 @@
 * MENCA wake-up: 20 us asleep with ibias and the phases stopped, then release with +50 mV in at 18 dB.
-* The run starts from the DC state of the sleep, where the bootstraps of the closed switches have
-* leaked away, as after a sleep of milliseconds.
+* The run starts from the DC state of the sleep, as after a sleep of milliseconds.
 .include ../spice/menca_core.spice
 .include ../spice/menca_analog.spice
 .include frame.spice

@@ -1,6 +1,5 @@
 * MENCA wake-up: 20 us asleep with ibias and the phases stopped, then release with +50 mV in at 18 dB.
-* The run starts from the DC state of the sleep, where the bootstraps of the closed switches have
-* leaked away, as after a sleep of milliseconds.
+* The run starts from the DC state of the sleep, as after a sleep of milliseconds.
 .include ../spice/menca_core.spice
 .include ../spice/menca_analog.spice
 .include frame.spice
@@ -16,8 +15,8 @@ ven0 en0 0 {vdd}
 ven1 en1 0 {vdd}
 ven2 en2 0 {vdd}
 ven3 en3 0 {vdd}
-xframe r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh bench_frame trel={trel}
-xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd r_fresh
+xframe r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd bench_frame trel={trel}
+xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd
 + outp outn heldp heldn bench_rig trel={trel}
 
 * 2 ns step limit: 5 ns held the samples of a 0.2 ns limit within 10 uV but stopped some runs

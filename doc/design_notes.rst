@@ -9,72 +9,54 @@ layout exists yet.
 Switches
 --------
 
-The switch sweep came first, because a transmission gate at vcm is the first risk of the plan.
-``bench/tg_sweep.sp`` sweeps the on-resistance of an N 2u + P 4u gate from 0.35 to 0.85 V against
-its length at typical, slow_cold and slow_hot, and measures the gate capacitance per um. ``make
-plots`` redraws ``doc/tg_sweep.png`` from it.
+Every switch is a transmission gate with its own clock inverter, as the specification names it.
+The first circuit used NMOS gates bootstrapped to V(a) + 0.87 vdd, because a plain gate with 50 fF
+at L = 0.13u reached 17 kOhm at vcm at slow_cold. That boost put 1.99 V between gate and substrate
+at fast_hot, and a sleep drained it, so the sequencer would have had to pulse every held phase to
+renew it. Both problems went with the boost.
+
+The unit was sized on ``bench/tg_sweep.sp``, which sweeps the on-resistance per um against length
+and then the built cells closed from 0.35 to 0.85 V. Per fF of gate, the NMOS conducts best at
+L = 0.35u (6.2 uS/fF at 0.6 V, slow_cold) and the PMOS at 0.18u (11 uS/fF). Note that the NMOS
+optimum per um of width lies near 0.65 to 0.8 um, but per fF the shorter device wins. A search over
+the sweep data against the 3 kOhm budget at both slow corners gave the unit below, with 57 fF of
+gate and a 28 fF clock pin.
 
 .. image:: tg_sweep.png
 
-At slow_cold the gate peaks at 17 kOhm with L = 0.13u, right at the 0.55 V input common mode of
-that corner. The NMOS conducts best per um at L = 0.65 to 0.8 um (reverse short-channel effect) and
-the PMOS at 0.18 um, but the best plain switch with 50 fF of gate still reaches only 1.8 kOhm (a lone
-PMOS at 0.6 V). No length meets the 1 kOhm budget of the input and C2 switches, so every main-path
-switch uses the fallback of the plan: an NMOS whose gate is bootstrapped to V(a) + about 0.87 vdd.
-With a boosted gate the shortest length gives the most conductance per fF, so the switch is
-2u/0.13u.
-
-``menca_tg`` is one cell for every main-path position. While it is open, its 96 fF boost capacitor
-charges to vdd; when it closes, the bottom plate is lifted onto ``a`` and the top plate drives the
-gate. ``a`` must face the driven node (the mixer input, vcm or the OTA output), because it sets the
-gate level and recharges the bottom plate at every closing (about 58 fC at 0.6 V). Measured on the
-xschem netlist of the cell alone:
-
-.. list-table::
+.. list-table:: Switch cells, schematic, ``make tg_sweep``
    :header-rows: 1
 
    * - Corner
-     - R_on at 0.4 / 0.6 / 0.8 V
-     - Gate at a = 0.6 V
-     - Charge into 0.4 pF at 0.6 V
-     - Droop, clk held high
+     - menca_tg, worst R_on (at 0.35 / 0.6 / 0.85 V)
+     - menca_rst, worst R_on (at 0.5 / 0.6 / 0.7 V)
+     - Clock pin, unit / reset
    * - typical
-     - 449 / 483 / 520 Ohm
-     - 1.65 V
-     - -2.3 fC
-     - 0.77 mV/us
+     - 558 Ohm (343 / 557 / 382)
+     - 653 Ohm (572 / 648 / 633)
+     - 28 / 89 fF
    * - slow_cold
-     - 602 / 673 / 757 Ohm
-     - 1.57 V
-     - -2.1 fC
-     - 0.23 mV/us
-   * - fast_hot
-     - 416 / 436 / 457 Ohm
-     - 1.72 V
-     - -2.5 fC
-     - 7.5 mV/us
+     - 2195 Ohm (464 / 2127 / 405)
+     - 2398 Ohm (1348 / 2381 / 1179)
+     - 20 / 66 fF
+   * - slow_hot
+     - 1167 Ohm (642 / 1120 / 446)
+     - 1343 Ohm (1233 / 1313 / 994)
+     - 23 / 74 fF
 
-M1 presents about 4 fF of gate, far inside the 50 fF budget. Between drain, gate and source no
-device sees more than 1.58 V at fast_hot. Counted to the substrate, the boosted gate reaches 1.99 V
-at fast_hot with ``a`` at 0.85 V (gate to bulk of M1 and M2, drain to bulk of the pull-down cascode,
-and the wells of the two PMOS on the boost node). That is inherent in a boost of this size and is
-open: it needs the kit's gate-to-bulk rating, or a smaller signal range.
+``menca_tg`` is an NMOS of 6u/0.35u (two fingers) beside a PMOS of 15u/0.18u (three fingers). The
+sin and sri positions of a group get as many units as the group has capacitors, so every group has
+the same R.C. The C2 switches and the output precharge get one unit each, because R.C2 is under
+1 ns. In amplification the switches load each output with about 60 fF (a closed unit shows 26 fF
+on its terminals, an open one 12.5 fF), well under the estimate of the settling budget.
 
-A switch held closed loses its boost by leakage. At fast_hot its on-resistance passes 1 kOhm about
-60 us after the clock rises and rests at 1.3 kOhm (0.6 V) and 7.5 kOhm (0.8 V) once the gate has
-fallen to vdd. Sleeps last milliseconds and hold phi1, phi1a, cm_pre and every sri high, and a
-parked group holds its sri_g high for as long as the code stands. The sequencer therefore has to
-give these switches fresh edges: phi1, phi1a, cm_pre and sri drop for one cycle as bias_pd falls,
-and a parked group's sri_g drops in cycle 12 of every frame. Until the sequencer exists, ``bench/frame.spice`` does
-exactly this. Every bench starts from the DC state of the sleep, which is the state of a fully
-leaked boost, so the wake bench shows the renewal working from the worst start.
-
-A DC operating point cannot hold a bootstrap: it finds the leaked state, so the stability and
-noise benches, which hold each phase with DC sources, would see the closed switches at tens of
-kOhm. Those benches therefore feed the switch cells (menca_network's vdds pin, which menca_core ties
-to vdda) and the held phases from vcm + 0.87 vdd, the gate level a fresh bootstrap gives at vcm in
-menca_tg's own transients (1.57 to 1.72 V over the corners). The transient benches use the cells as
-they are.
+The virtual-ground reset is its own cell, ``menca_rst``. A single gate small enough to couple
+less than 1 fF from the output to the virtual ground (about 12 um of width at 84 aF/um of source
+and drain metal) is 3.3 kOhm at slow_cold, so the reset is a T-switch: two gates of 10u NMOS and
+24u PMOS in series, 1.2 kOhm each, and a 2u NMOS that ties the middle node to vcm while phi1a is
+low. That NMOS is driven by the inverted clock, so it only turns on after both series PMOS are
+off and vcm never reaches the virtual ground as phi1a opens. The coupling through the devices
+themselves is about 1e-22 F, so the extracted metal sets the figure that the layout must hold.
 
 Amplifier
 ---------

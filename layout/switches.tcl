@@ -1,0 +1,392 @@
+# switch cells: the transmission-gate unit, the reset T-switch and one side's switch bank
+
+# device sizes: kind, total width, length, fingers (um)
+set switch_sizes {
+    tg.mn  {nmos 6 0.35 2}
+    tg.mp  {pmos 15 0.18 3}
+    tg.in  {nmos 1 0.13 1}
+    tg.ip  {pmos 2 0.13 1}
+    rst.mn {nmos 10 0.35 2}
+    rst.mp {pmos 24 0.18 4}
+    rst.in {nmos 2 0.13 1}
+    rst.ip {pmos 4 0.13 2}
+    rst.mt {nmos 2 0.35 1}
+}
+
+# Every NMOS has its ring contacts along the bottom (the vss rail) and every PMOS along the top,
+# so the used gate contacts of a pair face each other across the middle. The gate contacts on the
+# rail side stay, because without them the ring's implant comes too close to the gate ends (pSD.i, pSD.j)
+set ring_gap 0.21
+set edge_gap 0.105
+set well_gap 0.3
+set rail_y 0.34
+
+proc sw_snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# generated cell and its geometry relative to its centre
+proc sw_device {key} {
+    lassign [dict get $::switch_sizes $key] kind width length fingers
+    set finger [expr {double($width) / $fingers}]
+    set spec [list $kind $finger $length $fingers]
+    if {![dict exists $::sw_cells $spec]} {
+        if {$kind eq "nmos"} {
+            set options {gtc 0 gbc 1}
+        } else {
+            set options {gtc 1 gbc 0}
+        }
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind w $finger l $length nf $fingers m 1 \
+            guard 1 full_metal 0 glc 0 grc 0 {*}$options viasrc 0 viadrn 0 viagate 0]
+        load $cell -silent
+        lassign [property FIXED_BBOX] x1 y1 x2 y2
+        dict set ::sw_cells $spec [list $cell [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
+    }
+    lassign [dict get $::sw_cells $spec] cell half_x half_y
+
+    # gates up (+1) for NMOS, down (-1) for PMOS
+    set up [expr {$kind eq "nmos" ? 1 : -1}]
+    set pitch [expr {$length + 0.38}]
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [sw_snap [expr {($k - $fingers / 2.0) * $pitch}]]
+    }
+    set pads {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend pads [sw_snap [expr {($k + 0.5 - $fingers / 2.0) * $pitch}]]
+    }
+    return [dict create cell $cell kind $kind up $up half_x $half_x half_y $half_y \
+        strips $strips pads $pads pad_half [expr {max(0.13, ($length - 0.04) / 2.0)}] \
+        strip_half [expr {$finger / 2.0 - 0.07}] pad_y [expr {$up * ($finger / 2.0 + 0.22)}]]
+}
+
+# place a device by its centre
+proc sw_put {device name xc yc} {
+    set cell [dict get $device cell]
+    lassign [dict get $::sw_cell_box $cell] x1 y1 x2 y2
+    place $cell $name [expr {$xc - ($x2 - $x1) / 2.0}] [expr {$yc - ($y2 - $y1) / 2.0}]
+}
+
+proc sw_boxes {} {
+    dict for {spec entry} $::sw_cells {
+        set cell [lindex $entry 0]
+        load $cell -silent
+        dict set ::sw_cell_box $cell [property FIXED_BBOX]
+    }
+}
+
+proc sw_clear {cell} {
+    load $cell -silent
+    box -50um -50um 300um 300um
+    select area
+    delete
+    select clear
+}
+
+# strip k of a device at xc, mirrored when side is -1
+proc sw_strip_x {device xc side k} {
+    return [expr {$xc + $side * [lindex [dict get $device strips] $k]}]
+}
+
+# Source/drain strips raised to Metal2 with a via along their length; returns the strip ends
+proc sw_strips {device xc yc side} {
+    set y $yc
+    set half [dict get $device strip_half]
+    set k 0
+    foreach dx [dict get $device strips] {
+        set x [expr {$xc + $side * $dx}]
+        vwire metal2 $x [expr {$y - $half}] [expr {$y + $half}] 0.26
+        via via1 $x $y 0.26 [expr {2 * $half - 0.1}]
+        incr k
+    }
+    return [list [expr {$y - $half}] [expr {$y + $half}]]
+}
+
+# gate pads joined by a Metal1 bar; returns its y
+proc sw_gate_bar {device xc yc {x_from ""} {x_to ""}} {
+    set y [expr {$yc + [dict get $device pad_y]}]
+    set pads [dict get $device pads]
+    set half [dict get $device pad_half]
+    set x1 [expr {$xc + [lindex $pads 0] - $half}]
+    set x2 [expr {$xc + [lindex $pads end] + $half}]
+    if {$x_from ne ""} {set x1 [expr {min($x1, $x_from)}]}
+    if {$x_to ne ""} {set x2 [expr {max($x2, $x_to)}]}
+    hwire metal1 $x1 $x2 $y 0.16
+    return $y
+}
+
+# A switch pair in one column: NMOS below, PMOS above. Even PMOS strips and odd NMOS strips
+# are the middle net, joined by a Metal2 bar between the devices; the others are the far net,
+# joined by bars below the NMOS and above the PMOS and a Metal3 line over the column.
+# side 1 puts the far line on the right and the middle via on the left, -1 mirrors that.
+proc sw_pair {n p xc y_n y_p side y_bottom y_top} {
+    set ends_n [sw_strips $n $xc $y_n $side]
+    set ends_p [sw_strips $p $xc $y_p $side]
+
+    set mid_x {}
+    set far_x {}
+    foreach device [list $n $p] parity {1 0} {
+        set k 0
+        foreach dx [dict get $device strips] {
+            set x [expr {$xc + $side * $dx}]
+            if {$k % 2 == $parity} {lappend mid_x $x} else {lappend far_x $x}
+            incr k
+        }
+    }
+    set far_line [expr {$side > 0 ? [tcl::mathfunc::max {*}$far_x] : [tcl::mathfunc::min {*}$far_x]}]
+    set mid_via [expr {$side > 0 ? [tcl::mathfunc::min {*}$mid_x] : [tcl::mathfunc::max {*}$mid_x]}]
+
+    # middle bar, halfway between the strip ends
+    set y_mid [sw_snap [expr {([lindex $ends_n 1] + [lindex $ends_p 0]) / 2.0}]]
+    hwire metal2 [expr {[tcl::mathfunc::min {*}$mid_x] - 0.13}] [expr {[tcl::mathfunc::max {*}$mid_x] + 0.13}] $y_mid 0.3
+    foreach device [list $n $p] yc [list $y_n $y_p] ends [list $ends_n $ends_p] parity {1 0} {
+        set k 0
+        foreach dx [dict get $device strips] {
+            if {$k % 2 == $parity} {
+                set y [expr {[dict get $device kind] eq "nmos" ? [lindex $ends 1] : [lindex $ends 0]}]
+                vwire metal2 [expr {$xc + $side * $dx}] $y $y_mid 0.26
+            }
+            incr k
+        }
+    }
+
+    # far bars below the NMOS and above the PMOS
+    set y_far_n [expr {[lindex $ends_n 0] - 0.36}]
+    set y_far_p [expr {[lindex $ends_p 1] + 0.36}]
+    foreach device [list $n $p] ends [list $ends_n $ends_p] parity {1 0} y_bar [list $y_far_n $y_far_p] {
+        set xs [list $far_line]
+        set k 0
+        foreach dx [dict get $device strips] {
+            if {$k % 2 != $parity} {
+                set x [expr {$xc + $side * $dx}]
+                lappend xs $x
+                set y [expr {[dict get $device kind] eq "nmos" ? [lindex $ends 0] : [lindex $ends 1]}]
+                vwire metal2 $x $y $y_bar 0.26
+            }
+            incr k
+        }
+        hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y_bar 0.3
+        via via2 $far_line $y_bar 0.3 0.3
+    }
+    vwire metal3 $far_line $y_bottom $y_top 0.3
+    via via2 $mid_via $y_mid 0.3 0.3
+
+    return [dict create far_line $far_line mid_via $mid_via y_mid $y_mid]
+}
+
+# Clock inverter: sources on Metal2 to a via on the rail, drains on Metal2 to the clkb bus at
+# y_bus, the gates joined by a Metal1 column. The sources can't drop on Metal1, because the
+# spare gate contacts on the rail side sit between the strips
+proc sw_inverter {n p xc y_n y_p y_bus} {
+    foreach device [list $n $p] yc [list $y_n $y_p] {
+        set ends [sw_strips $device $xc $yc 1]
+        set up [dict get $device up]
+        set ring [expr {$yc - $up * [dict get $device half_y]}]
+        set k 0
+        foreach dx [dict get $device strips] {
+            set x [expr {$xc + $dx}]
+            if {$k % 2 == 0} {
+                set y_via [expr {$ring - $up * 0.07}]
+                vwire metal2 $x $y_via [expr {$up > 0 ? [lindex $ends 0] : [lindex $ends 1]}] 0.26
+                via via1 $x $y_via 0.3 0.3
+            } else {
+                vwire metal2 $x [expr {$up > 0 ? [lindex $ends 1] : [lindex $ends 0]}] $y_bus 0.26
+            }
+            incr k
+        }
+        sw_spare_pads $device $xc $yc
+    }
+    set y_gate_n [sw_gate_bar $n $xc $y_n]
+    set y_gate_p [sw_gate_bar $p $xc $y_p]
+    vwire metal1 $xc $y_gate_n $y_gate_p 0.26
+    set drains {}
+    foreach device [list $n $p] {
+        set k 0
+        foreach dx [dict get $device strips] {
+            if {$k % 2 == 1} {lappend drains [expr {$xc + $dx}]}
+            incr k
+        }
+    }
+    return $drains
+}
+
+# The rail-side gate contacts, joined and widened to the Metal1 minimum area. The bar sits 10 nm
+# off the pads towards the device, so that only the short pads face the rail at 0.21 um (M1.e)
+proc sw_spare_pads {device xc yc} {
+    set y [expr {$yc - [dict get $device pad_y] + [dict get $device up] * 0.01}]
+    set pads [dict get $device pads]
+    set half [dict get $device pad_half]
+    set x1 [expr {$xc + [lindex $pads 0] - $half}]
+    set x2 [expr {$xc + [lindex $pads end] + $half}]
+    set grow [expr {max(0.0, (0.6 - ($x2 - $x1)) / 2.0)}]
+    hwire metal1 [expr {$x1 - $grow}] [expr {$x2 + $grow}] $y 0.16
+}
+
+# supply rails on Metal1 over the ring contacts, and one NWell over the PMOS row
+proc sw_rails {width y_well top} {
+    global rail_y
+    pin vss metal1 0 0 $width [expr {$rail_y + 0.08}]
+    set y [expr {$top - 0.46 - 0.08}]
+    pin vdd metal1 0 $y $width [expr {$y + 0.42}]
+    rect nwell 0 $y_well $width $top
+}
+
+proc draw_tg {} {
+    global rail_y ring_gap edge_gap well_gap
+    set n [sw_device tg.mn]
+    set p [sw_device tg.mp]
+    set in [sw_device tg.in]
+    set ip [sw_device tg.ip]
+    sw_boxes
+    sw_clear menca_tg
+
+    # columns: the gate pair, then the inverter
+    set clear [expr {0.15 + $ring_gap + 0.15}]
+    set x_t [sw_snap [expr {max([dict get $n half_x], [dict get $p half_x]) + 0.15 + $edge_gap}]]
+    set x_i [sw_snap [expr {$x_t + $clear + max([dict get $p half_x] + [dict get $ip half_x], \
+        [dict get $n half_x] + [dict get $in half_x])}]]
+    set width [sw_snap [expr {$x_i + max([dict get $ip half_x], [dict get $in half_x]) + 0.15 + $edge_gap}]]
+
+    # rows: NMOS rings on the vss rail, PMOS rings under the vdd rail
+    set y_n [expr {$rail_y + [dict get $n half_y]}]
+    set y_in [expr {$rail_y + [dict get $in half_y]}]
+    set y_well [expr {$y_n + [dict get $n half_y] + 0.15 + $well_gap}]
+    set y_ring_top [expr {$y_well + 0.46 + 2 * [dict get $p half_y]}]
+    set y_p [expr {$y_ring_top - [dict get $p half_y]}]
+    set y_ip [expr {$y_ring_top - [dict get $ip half_y]}]
+    set height [sw_snap [expr {$y_ring_top + 0.46}]]
+
+    sw_put $n Mn $x_t $y_n
+    sw_put $p Mp $x_t $y_p
+    sw_put $in Min $x_i $y_in
+    sw_put $ip Mip $x_i $y_ip
+
+    set pair [sw_pair $n $p $x_t $y_n $y_p 1 0 $height]
+    sw_spare_pads $n $x_t $y_n
+    sw_spare_pads $p $x_t $y_p
+    set a_line [dict get $pair mid_via]
+    vwire metal3 $a_line 0 $height 0.3
+
+    # clk: NMOS gates across to the inverter input, then up to its own Metal3 line
+    set y_clk [sw_gate_bar $n $x_t $y_n "" $x_i]
+    set clk_line [sw_snap [expr {[dict get $pair far_line] + 0.61}]]
+    via via1 $clk_line $y_clk 0.3 0.3
+    vwire metal2 $clk_line $y_clk [expr {$y_clk + 0.45}] 0.3
+    via via2 $clk_line [expr {$y_clk + 0.45}] 0.3 0.3
+    vwire metal3 $clk_line 0 $height 0.3
+
+    # clkb: PMOS gates across to a via, then on Metal2 to the inverter drains
+    set x_via [expr {$x_i - 0.5}]
+    set y_clkb [sw_gate_bar $p $x_t $y_p "" [expr {$x_via + 0.15}]]
+    via via1 $x_via $y_clkb 0.3 0.3
+    set drains [sw_inverter $in $ip $x_i $y_in $y_ip $y_clkb]
+    hwire metal2 [expr {$x_via - 0.15}] [expr {[tcl::mathfunc::max {*}$drains] + 0.13}] $y_clkb 0.3
+
+    sw_rails $width $y_well $height
+    pin a metal3 [expr {$a_line - 0.15}] 0 [expr {$a_line + 0.15}] 0.3
+    set b_line [dict get $pair far_line]
+    pin b metal3 [expr {$b_line - 0.15}] 0 [expr {$b_line + 0.15}] 0.3
+    pin clk metal3 [expr {$clk_line - 0.15}] 0 [expr {$clk_line + 0.15}] 0.3
+
+    set ::tg_shape [dict create width $width height $height a $a_line b $b_line clk $clk_line \
+        vdd_y [expr {$height - 0.33}]]
+}
+
+# The reset T-switch: the a-side pair on the left, the b-side pair mirrored on the right, and the
+# inverter and the vcm tie between them, so the a and b lines are a whole column apart. mid joins
+# the two middle bars on Metal3 over the inner column.
+proc draw_rst {} {
+    global rail_y ring_gap edge_gap well_gap
+    set n [sw_device rst.mn]
+    set p [sw_device rst.mp]
+    set in [sw_device rst.in]
+    set ip [sw_device rst.ip]
+    set tie [sw_device rst.mt]
+    sw_boxes
+    sw_clear menca_rst
+
+    set clear [expr {0.15 + $ring_gap + 0.15}]
+    set pair_half [expr {max([dict get $n half_x], [dict get $p half_x])}]
+    set x_a [sw_snap [expr {$pair_half + 0.15 + $edge_gap}]]
+    set x_i [sw_snap [expr {$x_a + $clear + max([dict get $p half_x] + [dict get $ip half_x], \
+        [dict get $n half_x] + [dict get $in half_x])}]]
+    set x_m [sw_snap [expr {$x_i + $clear + [dict get $in half_x] + [dict get $tie half_x]}]]
+    set x_b [sw_snap [expr {$clear + max($x_m + [dict get $tie half_x] + [dict get $n half_x], \
+        $x_i + [dict get $ip half_x] + [dict get $p half_x])}]]
+    set width [sw_snap [expr {$x_b + $pair_half + 0.15 + $edge_gap}]]
+
+    set y_n [expr {$rail_y + [dict get $n half_y]}]
+    set y_in [expr {$rail_y + [dict get $in half_y]}]
+    set y_tie [expr {$rail_y + [dict get $tie half_y]}]
+    set n_top [expr {2 * max([dict get $n half_y], [dict get $in half_y], [dict get $tie half_y])}]
+    set y_well [expr {$rail_y + $n_top + 0.15 + $well_gap}]
+    set y_ring_top [expr {$y_well + 0.46 + 2 * max([dict get $p half_y], [dict get $ip half_y])}]
+    set y_p [expr {$y_ring_top - [dict get $p half_y]}]
+    set y_ip [expr {$y_ring_top - [dict get $ip half_y]}]
+    set height [sw_snap [expr {$y_ring_top + 0.46}]]
+
+    sw_put $n Mna $x_a $y_n
+    sw_put $p Mpa $x_a $y_p
+    sw_put $n Mnb $x_b $y_n
+    sw_put $p Mpb $x_b $y_p
+    sw_put $in Min $x_i $y_in
+    sw_put $ip Mip $x_i $y_ip
+    sw_put $tie Mt $x_m $y_tie
+
+    set pair_a [sw_pair $n $p $x_a $y_n $y_p -1 0 $height]
+    set pair_b [sw_pair $n $p $x_b $y_n $y_p 1 0 $height]
+    foreach x [list $x_a $x_b] {
+        sw_spare_pads $n $x $y_n
+        sw_spare_pads $p $x $y_p
+    }
+
+    # mid: both middle bars and the tie's drain
+    set y_mid [dict get $pair_a y_mid]
+    hwire metal3 [expr {[dict get $pair_a mid_via] - 0.15}] [expr {[dict get $pair_b mid_via] + 0.15}] $y_mid 0.3
+    set ends [sw_strips $tie $x_m $y_tie 1]
+    sw_spare_pads $tie $x_m $y_tie
+    set x_mid [sw_strip_x $tie $x_m 1 0]
+    set x_vcm [sw_strip_x $tie $x_m 1 1]
+    via via2 $x_mid $y_tie 0.3 0.3
+    vwire metal3 $x_mid $y_tie $y_mid 0.3
+    via via2 $x_vcm $y_tie 0.3 0.3
+    vwire metal3 $x_vcm 0 $y_tie 0.3
+
+    # clk: every NMOS gate and the inverter input on one Metal1 bar
+    sw_gate_bar $n $x_a $y_n
+    set y_clk [sw_gate_bar $n $x_b $y_n $x_a]
+    set clk_line [expr {$x_i - 0.6}]
+    set y_clk_via [expr {$y_clk - 0.45}]
+    via via1 $clk_line $y_clk 0.3 0.3
+    vwire metal2 $clk_line $y_clk $y_clk_via 0.3
+    via via2 $clk_line $y_clk_via 0.3 0.3
+    vwire metal3 $clk_line 0 $y_clk_via 0.3
+
+    # clkb: both PMOS bars to vias beside the inner column, a Metal2 bus between them that also
+    # takes the inverter drains and the tie's gate
+    set via_a [expr {$x_i - 0.5}]
+    set via_b [expr {[dict get $pair_b mid_via] - 0.49}]
+    set y_clkb [sw_gate_bar $p $x_a $y_p "" [expr {$via_a + 0.15}]]
+    sw_gate_bar $p $x_b $y_p [expr {$via_b - 0.15}]
+    via via1 $via_a $y_clkb 0.3 0.3
+    via via1 $via_b $y_clkb 0.3 0.3
+    sw_inverter $in $ip $x_i $y_in $y_ip $y_clkb
+    hwire metal2 [expr {$via_a - 0.15}] [expr {$via_b + 0.15}] $y_clkb 0.3
+    set y_gate [sw_gate_bar $tie $x_m $y_tie]
+    set y_gate_via [expr {$y_gate + 0.3}]
+    set pad_width [expr {max(0.3, 2 * [dict get $tie pad_half])}]
+    vwire metal1 $x_m $y_gate $y_gate_via $pad_width
+    via via1 $x_m $y_gate_via $pad_width 0.3
+    vwire metal2 $x_m $y_gate_via $y_clkb 0.3
+
+    sw_rails $width $y_well $height
+    set a_line [dict get $pair_a far_line]
+    set b_line [dict get $pair_b far_line]
+    pin a metal3 [expr {$a_line - 0.15}] 0 [expr {$a_line + 0.15}] 0.3
+    pin b metal3 [expr {$b_line - 0.15}] [expr {$height - 0.3}] [expr {$b_line + 0.15}] $height
+    pin clk metal3 [expr {$clk_line - 0.15}] 0 [expr {$clk_line + 0.15}] 0.3
+    pin vcm metal3 [expr {$x_vcm - 0.15}] 0 [expr {$x_vcm + 0.15}] 0.3
+
+    set ::rst_shape [dict create width $width height $height a $a_line b $b_line clk $clk_line \
+        vcm $x_vcm vdd_y [expr {$height - 0.33}]]
+}

@@ -390,3 +390,182 @@ proc draw_rst {} {
     set ::rst_shape [dict create width $width height $height a $a_line b $b_line clk $clk_line \
         vcm $x_vcm vdd_y [expr {$height - 0.33}]]
 }
+
+# place a drawn cell with its lower left corner at x y
+proc sw_place {cell name x y} {
+    load $cell -silent
+    select top cell
+    lassign [box values] x1 y1
+    select clear
+    load menca_bank -silent
+    place $cell $name [expr {$x + $x1}] [expr {$y + $y1}]
+}
+
+# Bank units: row, position, name, line-to-net map. Row 1 sits on channel 1, row 2 on channel 2
+set bank_units {
+    1 0 sin0  {a in b b0 clk sin0}
+    1 1 sin1  {a in b b1 clk sin1}
+    1 2 sin2a {a in b b2 clk sin2}
+    1 3 sin2b {a in b b2 clk sin2}
+    1 4 sin3a {a in b b3 clk sin3}
+    1 5 sin3b {a in b b3 clk sin3}
+    1 6 sin3c {a in b b3 clk sin3}
+    1 7 sin3d {a in b b3 clk sin3}
+    1 8 c2f   {a out b c2 clk phi2}
+    1 9 pre   {a vcm b out clk cm_pre}
+    2 0 sri0  {a vcm b b0 clk sri0}
+    2 1 sri1  {a vcm b b1 clk sri1}
+    2 2 sri2a {a vcm b b2 clk sri2}
+    2 3 sri2b {a vcm b b2 clk sri2}
+    2 4 sri3a {a vcm b b3 clk sri3}
+    2 5 sri3b {a vcm b b3 clk sri3}
+    2 6 sri3c {a vcm b b3 clk sri3}
+    2 7 sri3d {a vcm b b3 clk sri3}
+    2 8 c2r   {a vcm b c2 clk phi1}
+}
+
+# Metal2 tracks under each row, bottom up
+set bank_tracks {
+    1 {out in vcm sin0 sin1 sin2 sin3 b0 b1 b2 b3 c2}
+    2 {vcm sri0 sri1 sri2 sri3 phi1 b0 b1 b2 b3 c2}
+}
+
+# Metal3 risers at the left end: the group nets up to the top edge, the row 2 nets and the
+# row 1 inputs down to the bottom edge
+set bank_risers {b0 b1 b2 b3 c2 in sin0 sin1 sin2 sin3 vcm sri0 sri1 sri2 sri3 phi1}
+
+# nets that have a single switch go straight down from its line to the bottom edge
+set bank_direct {cm_pre phi2 phi1a}
+
+# The switches of one side of the core. draw_tg and draw_rst must have run before, because the
+# bank takes the unit sizes and line positions from them
+proc draw_bank {} {
+    global bank_units bank_tracks bank_risers bank_direct tg_shape rst_shape
+    set pitch 0.6
+    set strap 2.0
+    set unit_width [dict get $tg_shape width]
+    set unit_height [dict get $tg_shape height]
+    sw_clear menca_bank
+
+    # vertical plan
+    set track_y [dict create]
+    set y 0.75
+    dict for {row nets} $bank_tracks {
+        if {$row == 2} {set y [expr {$row_top(1) + 0.6}]}
+        foreach net $nets {
+            dict set track_y $row/$net $y
+            set y [expr {$y + $pitch}]
+        }
+        set row_y($row) [sw_snap [expr {$y - $pitch + 0.65}]]
+        set row_top($row) [expr {$row_y($row) + $unit_height}]
+    }
+    set top [expr {$row_top(2) + 0.3}]
+
+    # horizontal plan: risers, units, the two straps, then the reset switch
+    set x_units [sw_snap [expr {[llength $bank_risers] * $pitch + 0.9}]]
+    set x_end [expr {$x_units + 10 * $unit_width}]
+    set vss_x [expr {$x_end + 0.5 + $strap / 2}]
+    set vdd_x [expr {$vss_x + $strap + 0.5}]
+    set x_rst [sw_snap [expr {$vdd_x + $strap / 2 + 0.7}]]
+    set right [sw_snap [expr {$x_rst + [dict get $rst_shape width] + 0.5}]]
+
+    # units and their lines down to their tracks
+    set vias [dict create]
+    foreach {row slot name nets} $bank_units {
+        set x [expr {$x_units + $slot * $unit_width}]
+        sw_place menca_tg x$name $x $row_y($row)
+        dict for {line net} $nets {
+            set x_line [expr {$x + [dict get $tg_shape $line]}]
+            if {$net in $bank_direct} {
+                vwire metal3 $x_line 0 $row_y($row) 0.3
+                pin $net metal3 [expr {$x_line - 0.15}] 0 [expr {$x_line + 0.15}] 0.3
+                continue
+            }
+            set y [dict get $track_y $row/$net]
+            vwire metal3 $x_line $y $row_y($row) 0.3
+            via via2 $x_line $y 0.3 0.3
+            dict lappend vias $row/$net $x_line
+        }
+    }
+
+    # reset switch on row 1, out along the lowest track to the right edge
+    sw_place menca_rst xrst $x_rst $row_y(1)
+    foreach {line net} {a out vcm vcm} {
+        set x_line [expr {$x_rst + [dict get $rst_shape $line]}]
+        set y [dict get $track_y 1/$net]
+        vwire metal3 $x_line $y $row_y(1) 0.3
+        via via2 $x_line $y 0.3 0.3
+        dict lappend vias 1/$net $x_line
+    }
+    set x_line [expr {$x_rst + [dict get $rst_shape clk]}]
+    vwire metal3 $x_line 0 $row_y(1) 0.3
+    pin phi1a metal3 [expr {$x_line - 0.15}] 0 [expr {$x_line + 0.15}] 0.3
+    dict lappend vias 1/out [expr {$right - 0.15}]
+    set y [dict get $track_y 1/out]
+    pin out metal2 [expr {$right - 0.3}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+
+    # top leaves high on the right edge, well clear of out
+    set x_line [expr {$x_rst + [dict get $rst_shape b]}]
+    set y [expr {$row_y(1) + [dict get $rst_shape height] - 1.0}]
+    hwire metal3 $x_line $right $y 0.3
+    pin top metal3 [expr {$right - 0.3}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+
+    # risers
+    set index 0
+    foreach net $bank_risers {
+        set x [expr {0.45 + $index * $pitch}]
+        incr index
+        set ys {}
+        foreach row {1 2} {
+            if {[dict exists $track_y $row/$net]} {
+                set y [dict get $track_y $row/$net]
+                via via2 $x $y 0.3 0.3
+                dict lappend vias $row/$net $x
+                lappend ys $y
+            }
+        }
+        if {$net in {b0 b1 b2 b3 c2}} {
+            vwire metal3 $x [tcl::mathfunc::min {*}$ys] $top 0.3
+            pin $net metal3 [expr {$x - 0.15}] [expr {$top - 0.3}] [expr {$x + 0.15}] $top
+        } else {
+            vwire metal3 $x 0 [tcl::mathfunc::max {*}$ys] 0.3
+            pin $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
+        }
+    }
+
+    # tracks from their first via to their last
+    dict for {key xs} $vias {
+        set y [dict get $track_y $key]
+        hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y 0.3
+    }
+
+    # Supplies: the unit rails run on to two Metal3 straps between the rows and the reset
+    # switch; each rail meets its own strap through a Metal2 pad with both vias side by side,
+    # because Magic can't overlap Via1 and Via2
+    set vss_rails [list [expr {$row_y(1) + 0.21}] [expr {$row_y(2) + 0.21}]]
+    set vdd_rails [list [expr {$row_y(1) + [dict get $tg_shape vdd_y]}] \
+        [expr {$row_y(2) + [dict get $tg_shape vdd_y]}] [expr {$row_y(1) + [dict get $rst_shape vdd_y]}]]
+    foreach y [lrange $vss_rails 0 1] {
+        hwire metal1 $x_units [expr {$vss_x + $strap / 2}] $y 0.42
+    }
+    hwire metal1 [expr {$vss_x - $strap / 2}] $x_rst [lindex $vss_rails 0] 0.42
+    foreach y [lrange $vdd_rails 0 1] {
+        hwire metal1 $x_units [expr {$vdd_x + $strap / 2}] $y 0.42
+    }
+    hwire metal1 [expr {$vdd_x - $strap / 2}] $x_rst [lindex $vdd_rails 2] 0.42
+    foreach net {vss vdd} rails [list $vss_rails $vdd_rails] direction {1 -1} {
+        set x [set ${net}_x]
+        set ys {}
+        foreach y $rails {
+            set y_via [expr {$y + $direction * 0.6}]
+            rect metal2 [expr {$x - $strap / 2}] [expr {min($y, $y_via) - 0.21}] [expr {$x + $strap / 2}] [expr {max($y, $y_via) + 0.21}]
+            via via1 $x $y [expr {$strap - 0.2}] 0.3
+            via via2 $x $y_via [expr {$strap - 0.2}] 0.3
+            lappend ys $y_via
+        }
+        vwire metal3 $x 0 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $strap
+        pin $net metal3 [expr {$x - $strap / 2}] 0 [expr {$x + $strap / 2}] 0.3
+    }
+
+    set ::bank_shape [dict create width $right height $top]
+}

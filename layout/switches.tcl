@@ -21,6 +21,10 @@ set edge_gap 0.105
 set well_gap 0.3
 set rail_y 0.34
 
+# generated cells by size, and their boxes
+set sw_cells [dict create]
+set sw_cell_box [dict create]
+
 proc sw_snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
@@ -171,7 +175,8 @@ proc sw_pair {n p xc y_n y_p side y_bottom y_top} {
     vwire metal3 $far_line $y_bottom $y_top 0.3
     via via2 $mid_via $y_mid 0.3 0.3
 
-    return [dict create far_line $far_line mid_via $mid_via y_mid $y_mid]
+    set edge [expr {$xc + $side * [tcl::mathfunc::max {*}[concat [dict get $n strips] [dict get $p strips]]]}]
+    return [dict create far_line $far_line mid_via $mid_via y_mid $y_mid edge $edge]
 }
 
 # Clock inverter: sources on Metal2 to a via on the rail, drains on Metal2 to the clkb bus at
@@ -269,7 +274,7 @@ proc draw_tg {} {
 
     # clk: NMOS gates across to the inverter input, then up to its own Metal3 line
     set y_clk [sw_gate_bar $n $x_t $y_n "" $x_i]
-    set clk_line [sw_snap [expr {[dict get $pair far_line] + 0.61}]]
+    set clk_line [sw_snap [expr {max([dict get $pair far_line] + 0.61, [dict get $pair edge] + 0.5)}]]
     via via1 $clk_line $y_clk 0.3 0.3
     vwire metal2 $clk_line $y_clk [expr {$y_clk + 0.45}] 0.3
     via via2 $clk_line [expr {$y_clk + 0.45}] 0.3 0.3
@@ -391,13 +396,13 @@ proc draw_rst {} {
         vcm $x_vcm vdd_y [expr {$height - 0.33}]]
 }
 
-# place a drawn cell with its lower left corner at x y
-proc sw_place {cell name x y} {
+# place a drawn cell in parent with its lower left corner at x y
+proc sw_place {parent cell name x y} {
     load $cell -silent
     select top cell
     lassign [box values] x1 y1
     select clear
-    load menca_bank -silent
+    load $parent -silent
     place $cell $name [expr {$x + $x1}] [expr {$y + $y1}]
 }
 
@@ -473,7 +478,7 @@ proc draw_bank {} {
     set vias [dict create]
     foreach {row slot name nets} $bank_units {
         set x [expr {$x_units + $slot * $unit_width}]
-        sw_place menca_tg x$name $x $row_y($row)
+        sw_place menca_bank menca_tg x$name $x $row_y($row)
         dict for {line net} $nets {
             set x_line [expr {$x + [dict get $tg_shape $line]}]
             if {$net in $bank_direct} {
@@ -489,7 +494,7 @@ proc draw_bank {} {
     }
 
     # reset switch on row 1, out along the lowest track to the right edge
-    sw_place menca_rst xrst $x_rst $row_y(1)
+    sw_place menca_bank menca_rst xrst $x_rst $row_y(1)
     foreach {line net} {a out vcm vcm} {
         set x_line [expr {$x_rst + [dict get $rst_shape $line]}]
         set y [dict get $track_y 1/$net]

@@ -48,7 +48,8 @@ proc sw_device {key} {
     }
     lassign [dict get $::sw_cells $spec] cell half_x half_y
 
-    # gates up (+1) for NMOS, down (-1) for PMOS
+    # Strip pitch, strip length and pad offset follow the generator's own spacing rules, so they
+    # hold for any size in the table. Gates up (+1) for NMOS, down (-1) for PMOS
     set up [expr {$kind eq "nmos" ? 1 : -1}]
     set pitch [expr {$length + 0.38}]
     set strips {}
@@ -94,16 +95,13 @@ proc sw_strip_x {device xc side k} {
 
 # Source/drain strips raised to Metal2 with a via along their length; returns the strip ends
 proc sw_strips {device xc yc side} {
-    set y $yc
     set half [dict get $device strip_half]
-    set k 0
     foreach dx [dict get $device strips] {
         set x [expr {$xc + $side * $dx}]
-        vwire metal2 $x [expr {$y - $half}] [expr {$y + $half}] 0.26
-        via via1 $x $y 0.26 [expr {2 * $half - 0.1}]
-        incr k
+        vwire metal2 $x [expr {$yc - $half}] [expr {$yc + $half}] 0.26
+        via via1 $x $yc 0.26 [expr {2 * $half - 0.1}]
     }
-    return [list [expr {$y - $half}] [expr {$y + $half}]]
+    return [list [expr {$yc - $half}] [expr {$yc + $half}]]
 }
 
 # gate pads joined by a Metal1 bar; returns its y
@@ -255,8 +253,8 @@ proc draw_tg {} {
     # rows: NMOS rings on the vss rail, PMOS rings under the vdd rail
     set y_n [expr {$rail_y + [dict get $n half_y]}]
     set y_in [expr {$rail_y + [dict get $in half_y]}]
-    set y_well [expr {$y_n + [dict get $n half_y] + 0.15 + $well_gap}]
-    set y_ring_top [expr {$y_well + 0.46 + 2 * [dict get $p half_y]}]
+    set y_well [expr {$rail_y + 2 * max([dict get $n half_y], [dict get $in half_y]) + 0.15 + $well_gap}]
+    set y_ring_top [expr {$y_well + 0.46 + 2 * max([dict get $p half_y], [dict get $ip half_y])}]
     set y_p [expr {$y_ring_top - [dict get $p half_y]}]
     set y_ip [expr {$y_ring_top - [dict get $ip half_y]}]
     set height [sw_snap [expr {$y_ring_top + 0.46}]]
@@ -518,7 +516,7 @@ proc draw_bank {} {
     # risers
     set index 0
     foreach net $bank_risers {
-        set x [expr {0.45 + $index * $pitch}]
+        set x [expr {0.15 + $index * $pitch}]
         incr index
         set ys {}
         foreach row {1 2} {

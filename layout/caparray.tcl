@@ -98,7 +98,7 @@ proc draw_caparray {} {
             } else {
                 hwire metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$x_net + 0.3}] $y_track 0.5
             }
-            via via3 $x_net $y_track 0.5 0.5
+            via via3 $x_net $y_track 0.3 0.5
             dict lappend ::collector_top $net $y_track
         }
     }
@@ -134,12 +134,14 @@ proc draw_caparray {} {
 }
 
 # bottom-plate collectors: Metal3 verticals beside the array, m side on the left, p mirrored
-set collector_order {c2_m bot_m3 bot_m2 bot_m1 bot_m0}
+# they line up with the group pins on the top edge of the switch bank below
+set collector_order {bot_m0 bot_m1 bot_m2 bot_m3 c2_m}
+set collector_x0 -14.15
 proc collector_x {net} {
-    global collector_order unit_pitch unit_size
+    global collector_order collector_x0 unit_pitch unit_size
     set width [expr {7 * $unit_pitch + $unit_size}]
     set index [lsearch $collector_order [string map {_p _m} $net]]
-    set offset [expr {-10.0 - $index * 1.0}]
+    set offset [expr {$collector_x0 + $index * 0.6}]
     if {[string match *_p* $net]} {
         return [expr {$width - $offset}]
     }
@@ -154,8 +156,8 @@ proc finish_caparray {} {
     # collectors run down to the pins under the array
     dict for {net ys} $::collector_top {
         set x [collector_x $net]
-        vwire metal3 $x $y_bottom [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 0.5
-        pin $net metal3 [expr {$x - 0.25}] $y_bottom [expr {$x + 0.25}] [expr {$y_bottom + 0.5}]
+        vwire metal3 $x $y_bottom [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 0.3
+        pin $net metal3 [expr {$x - 0.15}] $y_bottom [expr {$x + 0.15}] [expr {$y_bottom + 0.3}]
     }
 
     # virtual-ground collectors, TopMetal2

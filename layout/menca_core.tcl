@@ -51,10 +51,48 @@ set bank_y [expr {$bank_top - $by2}]
 place_origin menca_bank xbank_m $bank_x $bank_y
 place_origin menca_bank xbank_p [expr {2 * $axis - $bank_x}] $bank_y 1
 
+# drawn on the minus side and mirrored onto the plus side
+proc mirror_x {x} {
+    return [expr {2 * $::axis - $x}]
+}
+proc both_hwire {layer x1 x2 y w} {
+    hwire $layer $x1 $x2 $y $w
+    hwire $layer [mirror_x $x1] [mirror_x $x2] $y $w
+}
+proc both_vwire {layer x y1 y2 w} {
+    vwire $layer $x $y1 $y2 $w
+    vwire $layer [mirror_x $x] $y1 $y2 $w
+}
+proc both_via {layer x y w h} {
+    via $layer $x $y $w $h
+    via $layer [mirror_x $x] $y $w $h
+}
+
 # bottom plates straight down from the array's collectors into the bank pins
 foreach net {bot_m0 bot_m1 bot_m2 bot_m3 c2_m bot_p0 bot_p1 bot_p2 bot_p3 c2_p} {
     vwire metal3 [collector_x $net] $bank_top -8.0 0.3
 }
+
+# virtual ground: TopMetal2 from the array's collector along the bank's top edge, then a
+# staggered via stack down to a Metal3 line that passes the bank's top pin on its way to the amplifier
+set vg_x 72.0
+set amp_top -60.0
+both_hwire metal7 -6.0 [expr {$vg_x + 1.0}] -9.0 2.0
+both_via via6 $vg_x -9.0 2.0 2.0
+both_vwire metal6 $vg_x -9.0 -12.6 2.0
+both_via via5 $vg_x -11.7 1.0 1.0
+both_vwire metal5 $vg_x -11.7 -13.4 1.0
+both_via via4 $vg_x -13.2 0.5 0.5
+both_vwire metal4 $vg_x -13.2 -14.4 0.5
+both_via via3 $vg_x -14.2 0.3 0.5
+both_vwire metal3 $vg_x -14.2 $amp_top 0.3
+both_hwire metal3 66.3 [expr {$vg_x + 0.15}] -27.62 0.3
+
+# bank output down to the amplifier's output pin
+set out_x 66.65
+both_via via2 $out_x -48.94 0.3 0.3
+both_hwire metal2 66.3 [expr {$out_x + 0.15}] -48.94 0.3
+both_vwire metal3 $out_x -48.94 $amp_top 0.3
 
 select top cell
 save menca_core

@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := menca_ota menca_cmfb menca_bias menca_tg menca_caparray
+LEAVES := menca_ota menca_boostn menca_boostp menca_cmfb menca_bias menca_tg menca_caparray
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -22,8 +22,10 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
-# every leaf but menca_cmfb is typed out from the device table in its script
-xschem/menca_%.sch: xschem/menca_%.py xschem/draw.py
+# menca_bias, menca_tg and menca_caparray are typed out from the device table in their scripts; the
+# OTA, its boosters and menca_cmfb are drawn by hand and have no script
+GENERATED := menca_bias menca_tg menca_caparray
+$(GENERATED:%=xschem/%.sch): xschem/%.sch: xschem/%.py xschem/draw.py
 	$(PYTHON) $<
 
 whole: netlists

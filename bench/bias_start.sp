@@ -12,11 +12,16 @@ vbsrc vbsrc 0 {vdd}
 iib vbsrc ibias 10u
 vpd pd_src 0 PULSE({vdd} 0 {trel} 200p 200p 1 2)
 rpd pd_src bias_pd 100
-xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm menca_bias
+xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm vrefn vrefp menca_bias
 
 * the next stage: the OTA with its inputs at the input common mode
 vinc inc 0 {vic}
-xota vdda vssa inc inc outp outn vbcm vbt vbn vbnc vbp vbpc menca_ota
+xota vdda vssa inc inc outp outn vbcm vbt vbn vbp ncas_p ncas_n pcas_p pcas_n sinkp sinkn foldp foldn
++ menca_ota
+xboostn_p vdda vssa sinkp vrefn ncas_p vbp menca_boostn
+xboostn_n vdda vssa sinkn vrefn ncas_n vbp menca_boostn
+xboostp_p vdda vssa foldp vrefp pcas_p vbt menca_boostp
+xboostp_n vdda vssa foldn vrefp pcas_n vbt menca_boostp
 cloadp outp vssa 1p
 cloadn outn vssa 1p
 

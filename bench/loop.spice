@@ -1,9 +1,10 @@
 * The amplifier loop held in one phase, broken at the OTA outputs for the stab and noise benches
 
 * amp = 0: reset (phi1, phi1a, sri closed, ADC open); amp = 1: amplification at 18 dB (phi2, sin
-* closed, ADC on). avp, avn are the voltage injections at the break, aip, ain the current ones.
+* closed, ADC on). avp, avn are the voltage injections at the break, aip, ain the current ones;
+* bnv, bni and bpv, bpi inject the same way at the outputs of the outp side's boosters.
 * sig is the input's AC size for .noise. Every bench resistor is noiseless, so only the IP's noise counts.
-.subckt bench_loop outp outn ota_outp ota_outn params: amp=0 avp=0 avn=0 aip=0 ain=0 sig=0
+.subckt bench_loop outp outn ota_outp ota_outn params: amp=0 avp=0 avn=0 aip=0 ain=0 bnv=0 bni=0 bpv=0 bpi=0 sig=0
 rsup vsup vdda 1 noisy=0
 rgnd vssa 0 1 noisy=0
 vsup vsup 0 {vdd}
@@ -27,8 +28,13 @@ vphi1a phi1a 0 {(1-amp)*(vcm+0.87*vdd)}
 vphi2 phi2 0 {amp*(vcm+0.87*vdd)}
 vpre cm_pre 0 0
 
-xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm menca_bias
-xota vdda vssa top_p top_m ota_outp ota_outn cmc vbt vbn vbnc vbp vbpc menca_ota
+xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm vrefn vrefp menca_bias
+xota vdda vssa top_p top_m ota_outp ota_outn cmc vbt vbn vbp ncas_p ncas_n pcas_p pcas_n sinkp sinkn foldp foldn
++ menca_ota
+xboostn_p vdda vssa sinkp vrefn boostn_out vbp menca_boostn
+xboostn_n vdda vssa sinkn vrefn ncas_n vbp menca_boostn
+xboostp_p vdda vssa foldp vrefp boostp_out vbt menca_boostp
+xboostp_n vdda vssa foldn vrefp pcas_n vbt menca_boostp
 xnetwork vdda vssa vsw inp inn outp outn top_m top_p cmc vcm vbcm
 + phi1 phi1a phi2 cm_pre phi2 phi2 phi2 phi2 phi1 phi1 phi1 phi1 menca_network
 
@@ -37,6 +43,12 @@ vbreakp outp ota_outp dc 0 ac {avp}
 vbreakn outn ota_outn dc 0 ac {avn}
 iinjp 0 outp dc 0 ac {aip}
 iinjn 0 outn dc 0 ac {ain}
+
+* booster breaks, each between a booster and the cascode gate it drives
+vbreakbn ncas_p boostn_out dc 0 ac {bnv}
+iinjbn 0 ncas_p dc 0 ac {bni}
+vbreakbp pcas_p boostp_out dc 0 ac {bpv}
+iinjbp 0 pcas_p dc 0 ac {bpi}
 
 * the virtual grounds have no DC path in amplification. 10 Mohm gives one against their leakage
 * (0.3 nA through 1 Gohm moved them by 0.3 V at slow_cold); its corner near 4 kHz lies far below the

@@ -221,6 +221,39 @@ def worst(values):
     return min(values)
 
 
+# OTA at DC
+
+def dc_gains(vod, vid):
+    """(vod, gain) at each inner point of a sweep, the gain by central differences."""
+    if len(vod) != len(vid) or len(vod) < 3:
+        raise MeasureError("the DC sweep needs at least three points")
+    gains = []
+    for n in range(1, len(vod) - 1):
+        step = vid[n + 1] - vid[n - 1]
+        rise = vod[n + 1] - vod[n - 1]
+        if step == 0 or rise / step <= 0:
+            raise MeasureError(f"the output does not rise with the input near vod = {vod[n]:.3g} V")
+        gains.append((vod[n], rise / step))
+    return gains
+
+
+def ota_dc_figures(rows, swing):
+    """Gain at the centre and its minimum within +-swing, and the smallest stack margins there.
+
+    Each row is vtarget, vod, vid and the PMOS and NMOS stack margins of each side.
+    """
+    vod = [row[1] for row in rows]
+    gains = dc_gains(vod, [row[2] for row in rows])
+    inside = [gain for level, gain in gains if abs(level) <= swing + 1e-6]
+    if len(inside) < 3 or max(vod) < swing or min(vod) > -swing:
+        raise MeasureError(f"the DC sweep does not cover +-{swing} V of differential output")
+    centre = min(gains, key=lambda pair: abs(pair[0]))[1]
+    window = [row for row in rows if abs(row[1]) <= swing + 1e-6]
+    return {"gain_center_db": 20 * math.log10(centre), "gain_min_db": 20 * math.log10(min(inside)),
+            "pmos_margin_v": min(min(row[3], row[4]) for row in window),
+            "nmos_margin_v": min(min(row[5], row[6]) for row in window)}
+
+
 # start-up
 
 def settling_time(times, currents, start, band=STARTUP_BAND):
@@ -323,6 +356,20 @@ def bench_stab(folder, values):
             figures[f"pm_{mode}_{phase}_deg"] = 180 + angle
             margins.append(180 + angle)
         figures[f"pm_{mode}_deg"] = worst(margins)
+    for booster in ("boostn", "boostp"):
+        rows = read_table(folder / f"loop_{booster}.txt", 5)
+        loop = [middlebrook(complex(row[1], row[2]), complex(row[3], row[4])) for row in rows]
+        frequency, angle = crossing([row[0] for row in rows], loop)
+        figures[f"ugf_{booster}_hz"] = frequency
+        figures[f"pm_{booster}_deg"] = 180 + angle
+    return figures
+
+
+def bench_ota_dc(folder, values):
+    gm, tail_vds, tail_hold, current, vdd = need(values, "gm_input", "tail_vds", "tail_hold", "ota_current", "vdd_v")
+    figures = ota_dc_figures(read_table(folder / "ota_dc.txt", 7), FULL_SCALE)
+    figures.update({"gm_input_ms": 1e3 * gm, "tail_vds_v": tail_vds, "tail_hold_pct": 100 * tail_hold,
+                    "p_ota_uw": 1e6 * abs(current) * vdd})
     return figures
 
 
@@ -336,7 +383,7 @@ def bench_startup(folder, values):
 
 BENCHES = {"whole": bench_samples, "whole_codes": bench_codes, "gain": bench_gain, "settle": bench_settle,
            "offset": bench_offset, "wake": bench_wake, "pd": bench_pd, "power": bench_power, "noise": bench_noise,
-           "stab": bench_stab, "bias_start": bench_startup}
+           "stab": bench_stab, "ota_dc": bench_ota_dc, "bias_start": bench_startup}
 
 
 def main(arguments):

@@ -1,4 +1,5 @@
-* MENCA loop phase margins, differential and common mode, in the reset and amplification phases
+* MENCA loop phase margins, differential and common mode, in the reset and amplification phases,
+* and of each booster loop in amplification
 .include ../spice/menca_core.spice
 .include loop.spice
 
@@ -13,6 +14,10 @@ xadv adv_p adv_n adv_op adv_on bench_loop amp=1 avp=1 avn=-1
 xadi adi_p adi_n adi_op adi_on bench_loop amp=1 aip=1 ain=-1
 xacv acv_p acv_n acv_op acv_on bench_loop amp=1 avp=1 avn=1
 xaci aci_p aci_n aci_op aci_on bench_loop amp=1 aip=1 ain=1
+xbnv bnv_p bnv_n bnv_op bnv_on bench_loop amp=1 bnv=1
+xbni bni_p bni_n bni_op bni_on bench_loop amp=1 bni=1
+xbpv bpv_p bpv_n bpv_op bpv_on bench_loop amp=1 bpv=1
+xbpi bpi_p bpi_n bpi_op bpi_on bench_loop amp=1 bpi=1
 
 .control
 set wr_singlescale
@@ -36,6 +41,16 @@ let tv = -(v(acv_op)+v(acv_on))/(v(acv_p)+v(acv_n))
 let ix = i(v.xaci.vbreakp)+i(v.xaci.vbreakn)
 let ti = ix/(2-ix)
 wrdata loop_amp_cm.txt tv ti
+
+* boosters, single ended: Ti = i(into driver) / (1 - i(into driver))
+let tv = -v(xbnv.boostn_out)/v(xbnv.ncas_p)
+let ix = i(v.xbni.vbreakbn)
+let ti = ix/(1-ix)
+wrdata loop_boostn.txt tv ti
+let tv = -v(xbpv.boostp_out)/v(xbpv.pcas_p)
+let ix = i(v.xbpi.vbreakbp)
+let ti = ix/(1-ix)
+wrdata loop_boostp.txt tv ti
 * the run time, for the bench-time table of the README
 rusage time
 .endc

@@ -2,14 +2,14 @@
 
 .subckt menca_analog vdda vssa inp inn outp outn vcm ibias bias_pd
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
-xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm menca_bias
-xcore vdda vssa inp inn outp outn vcm vbt vbn vbnc vbp vbpc vbcm
+xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm vrefn vrefp menca_bias
+xcore vdda vssa inp inn outp outn vcm vbt vbn vbp vbcm vrefn vrefp
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3 menca_core
 * bias lines run across the core
 cw_vbt vbt vssa 15f
 cw_vbn vbn vssa 15f
-cw_vbnc vbnc vssa 15f
 cw_vbp vbp vdda 15f
-cw_vbpc vbpc vdda 15f
 cw_vbcm vbcm vssa 15f
+cw_vrefn vrefn vssa 15f
+cw_vrefp vrefp vdda 15f
 .ends menca_analog

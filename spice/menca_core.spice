@@ -1,8 +1,13 @@
 * menca_core: OTA, CMFB, switches and capacitor array with estimated wire loads
 
-.subckt menca_core vdda vssa inp inn outp outn vcm vbt vbn vbnc vbp vbpc vbcm
+.subckt menca_core vdda vssa inp inn outp outn vcm vbt vbn vbp vbcm vrefn vrefp
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
-xota vdda vssa top_p top_m outp outn cmc vbt vbn vbnc vbp vbpc menca_ota
+xota vdda vssa top_p top_m outp outn cmc vbt vbn vbp ncas_p ncas_n pcas_p pcas_n sinkp sinkn foldp foldn
++ menca_ota
+xboostn_p vdda vssa sinkp vrefn ncas_p vbp menca_boostn
+xboostn_n vdda vssa sinkn vrefn ncas_n vbp menca_boostn
+xboostp_p vdda vssa foldp vrefp pcas_p vbt menca_boostp
+xboostp_n vdda vssa foldn vrefp pcas_n vbt menca_boostp
 xnetwork vdda vssa vdda inp inn outp outn top_m top_p cmc vcm vbcm
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3 menca_network
 .ends menca_core

@@ -308,9 +308,115 @@ def test_stab_case_files(capsys):
     assert values["fc_dm_reset_mhz"] > values["fc_dm_amp_mhz"] > 0
 
 
+def two_pole_crossing(a0, p1, p2):
+    low, high = p1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if a0 / abs((1 + 1j * middle / p1) * (1 + 1j * middle / p2)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - math.degrees(math.atan(low / p1) + math.atan(low / p2))
+
+
+def test_stab_booster_loops_known_answer(capsys):
+    # the case's booster loops: 30 with poles at 1 and 80 MHz, 20 with poles at 2 and 50 MHz
+    code, values, err = run("stab", CASES / "stab_two_pole", capsys)
+    assert code == 0, err
+    for booster, loop in (("boostn", (30, 1e6, 80e6)), ("boostp", (20, 2e6, 50e6))):
+        frequency, margin = two_pole_crossing(*loop)
+        assert values[f"ugf_{booster}_hz"] == pytest.approx(frequency, rel=0.01)
+        assert values[f"pm_{booster}_deg"] == pytest.approx(margin, abs=0.3)
+    assert values["ugf_boostn_hz"] != pytest.approx(values["ugf_boostp_hz"], rel=0.1)
+
+
+def test_stab_missing_booster_loop_fails(tmp_path, capsys):
+    folder = write_log(tmp_path, "stab case\n")
+    for name in ("loop_reset_dm", "loop_amp_dm", "loop_reset_cm", "loop_amp_cm", "loop_boostn"):
+        (folder / f"{name}.txt").write_text((CASES / "stab_two_pole" / f"{name}.txt").read_text())
+    code, values, err = run("stab", folder, capsys)
+    assert code == 1 and "loop_boostp.txt is missing" in err
+
+
 def test_loop_never_crossing_fails():
     with pytest.raises(measure.MeasureError):
         measure.phase_margin([1e3, 1e4, 1e5], [10 + 0j, 9 + 0j, 8 + 0j])
+
+
+# OTA at DC
+
+def dc_sweep(centre_db, edge_db, sign=1, margins=(0.05, 0.02, 0.10, 0.08)):
+    """Rows of an ota_dc table whose gain falls as a parabola from the centre to +-0.4 V."""
+    rows, vid = [], 0.0
+    levels = [n / 100 for n in range(-44, 45, 2)]
+    centre, edge = 10 ** (centre_db / 20), 10 ** (edge_db / 20)
+    gain = lambda vod: centre + (edge - centre) * (vod / 0.4) ** 2
+    for index, vod in enumerate(levels):
+        if index:
+            vid += (vod - levels[index - 1]) / gain((vod + levels[index - 1]) / 2)
+        rows.append([vod, vod, sign * vid, *margins])
+    shift = rows[len(rows) // 2][2]
+    return [[row[0], row[1], row[2] - shift, *row[3:]] for row in rows]
+
+
+def write_dc(folder, rows, log="gm_input = 8.7e-4\ntail_vds = 0.16\ntail_hold = 0.97\n"
+                                 "ota_current = 175e-6\nvdd_v = 1.2\n"):
+    write_log(folder, log)
+    (folder / "ota_dc.txt").write_text("v-sweep vod v(vid) pmos_p pmos_n nmos_p nmos_n\n"
+                                      + "".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in rows))
+    return folder
+
+
+def test_ota_dc_known_answer(tmp_path, capsys):
+    code, values, err = run("ota_dc", write_dc(tmp_path, dc_sweep(80, 66)), capsys)
+    assert code == 0, err
+    assert values["gain_center_db"] == pytest.approx(80, abs=0.1)
+    # the central difference at 0.4 V spans the two 20 mV steps on either side
+    centre, edge = 1e4, 10 ** (66 / 20)
+    gain = lambda vod: centre + (edge - centre) * (vod / 0.4) ** 2
+    expected = 20 * math.log10(0.04 / (0.02 / gain(0.39) + 0.02 / gain(0.41)))
+    assert values["gain_min_db"] == pytest.approx(expected, abs=0.02)
+    assert 65 < expected < 66
+    assert values["gm_input_ms"] == pytest.approx(0.87)
+    assert values["p_ota_uw"] == pytest.approx(210)
+    assert values["tail_hold_pct"] == pytest.approx(97)
+
+
+def test_ota_dc_margins_take_the_worst_side_in_both_orders(tmp_path, capsys):
+    for margins in ((0.05, -0.02, 0.10, 0.08), (-0.02, 0.05, 0.08, 0.10)):
+        folder = write_dc(tmp_path / str(margins[0]), dc_sweep(80, 66, margins=margins))
+        code, values, err = run("ota_dc", folder, capsys)
+        assert code == 0, err
+        assert values["pmos_margin_v"] == pytest.approx(-0.02)
+        assert values["nmos_margin_v"] == pytest.approx(0.08)
+
+
+def test_ota_dc_swapped_sign_fails(tmp_path, capsys):
+    code, values, err = run("ota_dc", write_dc(tmp_path, dc_sweep(80, 66, sign=-1)), capsys)
+    assert code == 1 and "does not rise" in err
+
+
+def test_ota_dc_short_sweep_fails(tmp_path, capsys):
+    rows = [row for row in dc_sweep(80, 66) if abs(row[1]) < 0.3]
+    code, values, err = run("ota_dc", write_dc(tmp_path, rows), capsys)
+    assert code == 1 and "does not cover" in err
+
+
+def test_ota_dc_missing_table_and_value_fail(tmp_path, capsys):
+    write_log(tmp_path / "a", "gm_input = 8.7e-4\ntail_vds = 0.16\ntail_hold = 0.97\nota_current = 1e-4\nvdd_v = 1.2\n")
+    code, values, err = run("ota_dc", tmp_path / "a", capsys)
+    assert code == 1 and "ota_dc.txt is missing" in err
+    code, values, err = run("ota_dc", write_dc(tmp_path / "b", dc_sweep(80, 66), log="gm_input = 8.7e-4\n"), capsys)
+    assert code == 1 and "tail_vds" in err
+
+
+def test_ota_dc_garbled_row_fails(tmp_path, capsys):
+    folder = write_dc(tmp_path, dc_sweep(80, 66))
+    text = (folder / "ota_dc.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (folder / "ota_dc.txt").write_text("\n".join(text) + "\n")
+    code, values, err = run("ota_dc", folder, capsys)
+    assert code == 1 and "not a row of numbers" in err
 
 
 # start-up

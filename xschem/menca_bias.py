@@ -4,7 +4,8 @@
 import draw
 
 PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("ibias", "ipin"), ("pd", "ipin"),
-         ("vbt", "opin"), ("vbn", "opin"), ("vbnc", "opin"), ("vbp", "opin"), ("vbpc", "opin"), ("vbcm", "opin")]
+         ("vbt", "opin"), ("vbn", "opin"), ("vbnc", "opin"), ("vbp", "opin"), ("vbpc", "opin"), ("vbcm", "opin"),
+         ("vrefn", "opin"), ("vrefp", "opin")]
 
 # feed widths of M10, M13 and M16 trimmed against the OTA at typical
 GROUPS = [
@@ -25,9 +26,9 @@ GROUPS = [
         ("S7", "pmos", "0.5u", "0.5u", 1, "pmirror pdb vdd vdd", "pd clamp"),
     ]),
     ("vbp line", [
-        ("M21", "pmos", "1.89u", "1u", 1, "p_mid vbp vdd vdd",
-         "Source unit.\n"
-         "W=1.89u gives the current density of the OTA's 5u fingers."),
+        ("M21", "pmos", "5u", "1u", 1, "p_mid vbp vdd vdd",
+         "Source unit, one 5u finger of the OTA's sources.\n"
+         "0.5 uA/um keeps source and cascode within 0.28 V at slow_hot."),
         ("M20", "pmos", "2.7u", "0.7u", 1, "vbp vbpc p_mid vdd", "cascode unit, W trimmed likewise for 7u fingers"),
         ("M19c", "nmos", "1u", "0.5u", 1, "vbp vbnc p_feed vss", "cascode"),
         ("M19", "nmos", "1u", "2u", 1, "p_feed ibias vss vss", "2.5 uA copy of M1"),
@@ -64,10 +65,10 @@ GROUPS = [
         ("C2", "cap", "8.1u", "8.1u", 1, "vbn vss", "100 fF MIM against kickback"),
     ]),
     ("vbt line", [
-        ("M13", "pmos", "3.75u", "2u", 4, "t_feed pmirror vdd vdd",
-         "2.34 uA copy of M3.\n"
-         "W=3.75u trims out the +6% error of the five-finger stack."),
-        ("M13c", "pmos", "3.75u", "0.5u", 4, "vbt vbpc t_feed vdd", "cascode"),
+        ("M13", "pmos", "0.94u", "2u", 1, "t_feed pmirror vdd vdd",
+         "0.59 uA copy of M3, a quarter of the old tail density.\n"
+         "The wide tail then holds its current at 0.10 V at slow_cold."),
+        ("M13c", "pmos", "0.94u", "0.5u", 1, "vbt vbpc t_feed vdd", "cascode"),
         ("M14", "nmos", "5u", "1u", 1, "vbt vbnc t_s0 vss", "vbnc cascode finger, near triode here"),
         ("M15a", "nmos", "5u", "1u", 1, "t_s0 vbt t_s1 vss",
          "Five 5u fingers in series keep the OTA finger width at 2.34 uA."),
@@ -89,6 +90,18 @@ GROUPS = [
         ("M18e", "nmos", "5u", "2u", 1, "cm_s4 vbcm vss vss", "series finger"),
         ("S5", "nmos", "0.5u", "0.5u", 1, "vbcm pd vss vss", "pd clamp"),
         ("C3", "cap", "8.1u", "8.1u", 1, "vbcm vss", "100 fF MIM against kickback"),
+    ]),
+    ("booster references", [
+        ("M22", "pmos", "4u", "2u", 4, "rn_feed pmirror vdd vdd", "2.5 uA copy of M3"),
+        ("M22c", "pmos", "4u", "0.5u", 4, "vrefn vbpc rn_feed vdd", "cascode"),
+        ("R3", "rppd", "0.5u", "155u", 1, "vrefn vss", "80 kOhm, NMOS sink level near 0.20 V"),
+        ("S11", "nmos", "0.5u", "0.5u", 1, "vrefn pd vss vss", "pd clamp"),
+        ("C7", "cap", "8.1u", "8.1u", 1, "vrefn vss", "100 fF MIM against kickback"),
+        ("M23c", "nmos", "1u", "0.5u", 1, "vrefp vbnc rp_feed vss", "cascode"),
+        ("M23", "nmos", "1u", "2u", 1, "rp_feed ibias vss vss", "2.5 uA copy of M1"),
+        ("R4", "rppd", "0.5u", "100u", 1, "vdd vrefp", "52 kOhm, PMOS source level near vdd - 0.13 V"),
+        ("S12", "pmos", "0.5u", "0.5u", 1, "vrefp pdb vdd vdd", "pd clamp"),
+        ("C8", "cap", "8.1u", "8.1u", 1, "vrefp vdd", "100 fF MIM against kickback"),
     ]),
     ("start-up", [
         ("MK1", "pmos", "0.15u", "5u", 1, "fed pd vdd vdd",

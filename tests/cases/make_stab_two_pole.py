@@ -8,7 +8,8 @@ SHARE = 0.1   # driver output resistance over load resistance at the break
 
 # name, DC loop gain, poles (Hz): reset margin above amplification, as the bench expects
 LOOPS = [("loop_reset_dm", 3e3, 1e4, 400e6), ("loop_amp_dm", 3e3, 1e4, 60e6),
-         ("loop_reset_cm", 1e3, 1e4, 300e6), ("loop_amp_cm", 1e3, 1e4, 100e6)]
+         ("loop_reset_cm", 1e3, 1e4, 300e6), ("loop_amp_cm", 1e3, 1e4, 100e6),
+         ("loop_boostn", 30, 1e6, 80e6), ("loop_boostp", 20, 2e6, 50e6)]
 
 
 def main():

@@ -5,6 +5,7 @@ source $here/lib.tcl
 source $here/caparray.tcl
 source $here/cmfb.tcl
 source $here/switches.tcl
+source $here/amp.tcl
 
 # leaf cells
 set ::collector_top [dict create]
@@ -19,6 +20,8 @@ draw_rst
 save menca_rst
 draw_bank
 save menca_bank
+draw_amp
+save menca_amp
 
 # the axis of symmetry is the array's centre line
 set axis 96.25
@@ -93,6 +96,146 @@ set out_x 66.65
 both_via via2 $out_x -48.94 0.3 0.3
 both_hwire metal2 66.3 [expr {$out_x + 0.15}] -48.94 0.3
 both_vwire metal3 $out_x -48.94 $amp_top 0.3
+
+# amplifier under the banks, CMFB under the amplifier
+set cmfb_width 52.6
+set cmfb_height 30.6
+set cmfb_top -132.0
+set cmfb_x [expr {$axis - $cmfb_width / 2.0}]
+set cmfb_y [expr {$cmfb_top - $cmfb_height}]
+place_origin menca_amp xamp $axis $amp_top
+place_origin menca_cmfb xcmfb $cmfb_x $cmfb_y
+set amp_bottom [expr {$amp_top - 67.9}]
+vwire metal3 $axis $amp_bottom $cmfb_top 0.3
+
+# edge of the core, where every port ends
+set edge -179.0
+
+# outputs: from the amplifier's side pin round to the CMFB and down to the port
+set outp_x 27.5
+set outp_y [expr {$amp_top - 67.1}]
+set cmfb_out_y [expr {$cmfb_y + 5.9}]
+both_hwire metal3 $outp_x [expr {$axis - 64.81 + 0.15}] $outp_y 0.3
+both_vwire metal3 $outp_x $outp_y $edge 0.3
+both_via via2 $outp_x $cmfb_out_y 0.3 0.3
+both_hwire metal2 $outp_x [expr {$cmfb_x + 0.15}] $cmfb_out_y 0.3
+
+# amplifier bias, from its minus-side pins straight down
+set amp_bias {vbt 31 vbp 32 vbn 33 vrefn 34 vrefp 35}
+foreach {net offset} $amp_bias {
+    vwire metal3 [expr {$axis - $offset}] [expr {$amp_bottom + 0.2}] $edge 0.3
+}
+
+# bank pins that go straight down: input, groups, vcm and phi1
+set bank_columns {in sin0 sin1 sin2 sin3 vcm sri0 sri1 sri2 sri3 phi1}
+set column_x0 -11.15
+set index 0
+foreach net $bank_columns {
+    both_vwire metal3 [expr {$column_x0 + $index * 0.6}] -49.69 $edge 0.3
+    incr index
+}
+
+# bank pins that leave through the channel under the bank, then down beside the others
+set channel {phi1a 58.845 -57.7 phi2 41.255 -56.3 cm_pre 46.505 -57.0}
+set index [llength $bank_columns]
+foreach {net pin_x track_y} $channel {
+    set column [expr {$column_x0 + $index * 0.6}]
+    dict set column_of $net $column
+    both_vwire metal3 $pin_x -49.69 $track_y 0.3
+    both_via via2 $pin_x $track_y 0.3 0.3
+    both_hwire metal2 [expr {$column - 0.15}] [expr {$pin_x + 0.15}] $track_y 0.3
+    both_via via2 $column $track_y 0.3 0.3
+    both_vwire metal3 $column $track_y $edge 0.3
+    incr index
+}
+set index 0
+foreach net $bank_columns {
+    dict set column_of $net [expr {$column_x0 + $index * 0.6}]
+    incr index
+}
+
+# buses under the CMFB join each net's two sides and its CMFB pin
+set cmfb_pins {vss 18.6 vdd 20.1 vbcm 20.7 vcm 22.6 phi1 30.7 phi2 31.3 cm_pre 31.9}
+set buses {vcm phi1 phi2 cm_pre phi1a sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3}
+set bus_y -164.0
+foreach net $buses {
+    set x [dict get $column_of $net]
+    hwire metal2 [expr {$x - 0.15}] [expr {[mirror_x $x] + 0.15}] $bus_y 0.3
+    both_via via2 $x $bus_y 0.3 0.3
+    if {[dict exists $cmfb_pins $net]} {
+        set pin_x [expr {$cmfb_x + [dict get $cmfb_pins $net]}]
+        vwire metal3 $pin_x $cmfb_y $bus_y 0.3
+        via via2 $pin_x $bus_y 0.3 0.3
+    }
+    dict set bus_of $net $bus_y
+    set bus_y [expr {$bus_y - 0.8}]
+}
+set pin_x [expr {$cmfb_x + [dict get $cmfb_pins vbcm]}]
+vwire metal3 $pin_x $cmfb_y $edge 0.3
+
+# supplies: vss on Metal4 rails and straps, vdd on Metal5 outside them, so the straps never cross
+set vss_rail -20.0
+set vdd_rail -25.0
+both_vwire metal4 $vss_rail -1.5 $edge 3.0
+both_vwire metal5 $vdd_rail -52.0 $edge 3.0
+
+proc vss_strap {x y width} {
+    both_hwire metal4 [expr {$::vss_rail - 1.5}] [expr {$x + $width / 2.0}] $y 1.5
+    both_via via3 $x $y $width 1.0
+}
+proc vdd_strap {x y width} {
+    both_hwire metal5 [expr {$::vdd_rail - 1.5}] [expr {$x + $width / 2.0}] $y 1.5
+    both_via via3 $x [expr {$y + 1.2}] $width 0.5
+    both_vwire metal4 $x [expr {$y + 1.2}] $y $width
+    both_via via4 $x $y $width 0.5
+}
+
+# array dummies
+via via4 $axis 8.75 1.0 1.0
+vwire metal4 $axis 8.75 -3.0 1.0
+vss_strap $axis -3.0 1.0
+
+# banks
+both_vwire metal3 50.2 -49.69 -51.5 2.0
+vss_strap 50.2 -51.5 2.0
+both_vwire metal3 52.7 -49.69 -54.5 2.0
+vdd_strap 52.7 -54.5 2.0
+
+# amplifier
+both_vwire metal3 [expr {$axis - 63.5}] $amp_bottom -129.5 2.0
+vss_strap [expr {$axis - 63.5}] -129.5 2.0
+both_vwire metal3 [expr {$axis - 60.5}] $amp_bottom -132.0 2.0
+vdd_strap [expr {$axis - 60.5}] -132.0 2.0
+
+# CMFB
+set x [expr {$cmfb_x + [dict get $cmfb_pins vss]}]
+vwire metal3 $x $cmfb_y -175.0 0.3
+via via3 $x -175.0 0.3 0.5
+hwire metal4 [expr {$vss_rail - 1.5}] [expr {[mirror_x $vss_rail] + 1.5}] -175.0 1.5
+set x [expr {$cmfb_x + [dict get $cmfb_pins vdd]}]
+vwire metal3 $x $cmfb_y -177.4 0.3
+via via3 $x -177.4 0.3 0.5
+vwire metal4 $x -177.4 -177.8 0.5
+via via4 $x -177.8 0.5 0.5
+hwire metal5 [expr {$vdd_rail - 1.5}] [expr {[mirror_x $vdd_rail] + 1.5}] -177.8 1.5
+
+# ports on the bottom edge
+proc edge_pin {name layer x width} {
+    pin $name $layer [expr {$x - $width / 2.0}] $::edge [expr {$x + $width / 2.0}] [expr {$::edge + 0.3}]
+}
+edge_pin inn metal3 [dict get $column_of in] 0.3
+edge_pin inp metal3 [mirror_x [dict get $column_of in]] 0.3
+foreach net [concat [lrange $bank_columns 1 end] {phi1a phi2 cm_pre}] {
+    edge_pin $net metal3 [dict get $column_of $net] 0.3
+}
+edge_pin outp metal3 $outp_x 0.3
+edge_pin outn metal3 [mirror_x $outp_x] 0.3
+foreach {net offset} $amp_bias {
+    edge_pin $net metal3 [expr {$axis - $offset}] 0.3
+}
+edge_pin vbcm metal3 [expr {$cmfb_x + [dict get $cmfb_pins vbcm]}] 0.3
+edge_pin vssa metal4 $vss_rail 3.0
+edge_pin vdda metal5 $vdd_rail 3.0
 
 select top cell
 save menca_core

@@ -1,4 +1,4 @@
-* menca_core: OTA, CMFB, switches and capacitor array with estimated wire loads
+* menca_core: OTA, boosters, CMFB, switches and capacitor array; drawn in layout/menca_core.tcl
 
 .subckt menca_core vdda vssa inp inn outp outn vcm vbt vbn vbp vbcm vrefn vrefp
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
@@ -71,29 +71,4 @@ xc2r_p vcm c2p phi1 vdda vssa menca_tg
 xc2f_m outp c2m phi2 vdda vssa menca_tg
 xc2f_p outn c2p phi2 vdda vssa menca_tg
 
-* estimated wire loads, until the drawn core replaces them
-* virtual ground: nine top plates, the OTA gate and two switch ends
-cw_top_m top_m vssa 30f
-cw_top_p top_p vssa 30f
-* output: C2, CMFB and switch wiring up to the pins
-cw_outp outp vssa 40f
-cw_outn outn vssa 40f
-* bottom plates: Metal5 to substrate, about 2 fF a unit, and the switch wiring
-cw_bm0 bm0 vssa 7f
-cw_bm1 bm1 vssa 7f
-cw_bm2 bm2 vssa 9f
-cw_bm3 bm3 vssa 13f
-cw_bp0 bp0 vssa 7f
-cw_bp1 bp1 vssa 7f
-cw_bp2 bp2 vssa 9f
-cw_bp3 bp3 vssa 13f
-cw_c2m c2m vssa 7f
-cw_c2p c2p vssa 7f
-cw_cmc cmc vssa 10f
-cw_vcm vcm vssa 50f
-* output to virtual ground: the 1 fF budget, split over the own side and the crossing
-cx_own_m outp top_m 0.5f
-cx_own_p outn top_p 0.5f
-cx_cross_m outn top_m 0.2f
-cx_cross_p outp top_p 0.2f
 .ends menca_network

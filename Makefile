@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout whole test unit signoff tg_sweep plots clean
+.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots clean
 
 all: whole
 
@@ -39,16 +39,20 @@ build/layout/menca_core.gds: $(wildcard layout/*.tcl)
 		|| { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/magic.log; exit 1; }
 
-whole: netlists
+# our own measurement of LU.b and the wide-line spacing rules on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/menca_core.gds --top menca_core
+
+whole: netlists layout
 	signoff sim signoff/menca.toml whole --corner typical
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists unit signoff
+test: netlists unit rules signoff
 
 tg_sweep: netlists
 	mkdir -p build/tg_sweep && cd build/tg_sweep && cp ../../bench/tg_sweep.sp . && ngspice -b tg_sweep.sp

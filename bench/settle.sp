@@ -2,6 +2,8 @@
 * stretched to 2 us, so the ADC starts each from the opposite held sample
 .include ../spice/menca_core.spice
 .include ../spice/menca_analog.spice
+* the bias generator stays a schematic in the configuration of the drawn core
+.include ../build/netlist/menca_bias.spice
 .include frame.spice
 
 .param vdd=1.2 vcm=0.6 vic=0.6

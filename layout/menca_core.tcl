@@ -120,10 +120,10 @@ both_vwire metal3 $outp_x $outp_y $edge 0.3
 both_via via2 $outp_x $cmfb_out_y 0.3 0.3
 both_hwire metal2 $outp_x [expr {$cmfb_x + 0.15}] $cmfb_out_y 0.3
 
-# amplifier bias, from its minus-side pins straight down
+# amplifier bias, from its pins on both sides straight down, so that both halves see the same lines
 set amp_bias {vbt 31 vbp 32 vbn 33 vrefn 34 vrefp 35}
 foreach {net offset} $amp_bias {
-    vwire metal3 [expr {$axis - $offset}] [expr {$amp_bottom + 0.2}] $edge 0.3
+    both_vwire metal3 [expr {$axis - $offset}] [expr {$amp_bottom + 0.2}] $edge 0.3
 }
 
 # bank pins that go straight down: input, groups, vcm and phi1

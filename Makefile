@@ -58,7 +58,8 @@ tg_sweep: netlists
 	mkdir -p build/tg_sweep && cd build/tg_sweep && cp ../../bench/tg_sweep.sp . && ngspice -b tg_sweep.sp
 
 # the datasheet curves come from the spec folder of the last `signoff run signoff/menca.toml`
-plots: tg_sweep
+plots: tg_sweep layout
+	$(PYTHON) doc/layout_plot.py build/layout/menca_core.gds doc/layout.png
 	$(PYTHON) doc/tg_sweep.py build/tg_sweep doc/tg_sweep.png
 	$(PYTHON) doc/datasheet_plots.py build/signoff/menca/spec doc
 

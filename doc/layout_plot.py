@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+"""Draw doc/layout.png from the built core: python3 doc/layout_plot.py GDS PNG"""
+
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = Path("/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def main(gds, png):
+    if not Path(gds).is_file():
+        sys.exit(f"no layout at {gds}; run make layout first")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 1000)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

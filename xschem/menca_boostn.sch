@@ -81,8 +81,8 @@ N 600 0 600 70 {lab=out}
 N 600 0 700 0 {lab=out}
 N 700 0 700 30 {lab=out}
 C {lab_pin.sym} 700 0 0 1 {name=l19 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=CC model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
-T {65 fF: the booster loop crosses near 37 MHz\nat typical with 63 deg} 730 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=CC model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+T {85 fF: the booster loop crosses near 32 MHz\nat typical, above 60 deg at every corner} 730 40 0 0 0.2 0.2 {}
 
 N -100 200 20 200 {lab=vss}
 N 20 200 200 200 {lab=vss}

@@ -30,7 +30,7 @@ set amp_sizes {
     bp.MA  {nmos 4 0.5 1 1}
     bp.MB  {nmos 4 0.5 1 1}
     bp.MT  {nmos 8 1 1 1}
-    bn.CC  {cap 6.5 6.5}
+    bn.CC  {cap 7.5 7.5}
     bp.CC  {cap 8.1 8.1}
 }
 
@@ -552,12 +552,21 @@ proc draw_amp {} {
 
     # caps in the outer corners under the top edge, booster p above booster n
     set ::amp_cap_x [dict create]
+    set ::amp_cap_xc [dict create]
     set y_top -0.5
     foreach key {bp.CC bn.CC} {
-        set cap [amp_cap $key]
-        set ::amp_cap_unit($key) $cap
+        set ::amp_cap_unit($key) [amp_cap $key]
+    }
+
+    # bp's riser passes right of bn's cap, so keep its stack 1.6 um right of bn's whatever the sizes
+    set bn_stack [expr {-$amp_half_width + 2 * [dict get $::amp_cap_unit(bn.CC) half] + 1.3}]
+    set bp_stack [expr {-$amp_half_width + 2 * [dict get $::amp_cap_unit(bp.CC) half] + 1.3}]
+    set shift [dict create bn.CC 0.0 bp.CC [expr {max(0.0, $bn_stack + 1.6 - $bp_stack)}]]
+    foreach key {bp.CC bn.CC} {
+        set cap $::amp_cap_unit($key)
         set half [dict get $cap half]
-        set xc [expr {-$amp_half_width + $half}]
+        set xc [expr {-$amp_half_width + $half + [dict get $shift $key]}]
+        dict set ::amp_cap_xc $key $xc
         set yc [expr {$y_top - $half}]
         dict set ::amp_cap_x $key [expr {$xc + $half + 1.3}]
         dict set ::amp_cap_y $key [expr {$yc - 0.5}]
@@ -638,8 +647,7 @@ proc draw_amp {} {
 
     # caps, mirrored on the right
     foreach key {bp.CC bn.CC} index {p n} {
-        set half [dict get $::amp_cap_unit($key) half]
-        set xc [expr {-$amp_half_width + $half}]
+        set xc [dict get $::amp_cap_xc $key]
         set yc [expr {[dict get $::amp_cap_y $key] + 0.5}]
         amp_draw_cap $key C${index}_left $xc $yc -1
         amp_draw_cap $key C${index}_right [expr {-$xc}] $yc 1

@@ -33,7 +33,9 @@ xtail_high tail_high vbt vssa vssa sg13_lv_nmos w=160u l=1u ng=32 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-6
+* vid moves by under a microvolt a step at 88 dB, so the node tolerance must sit far below that.
+* A tighter reltol instead left the slow_cold operating point without convergence
+option vntol=1e-10 abstol=1e-15
 op
 let gm_input = @n.xota.xm1.nsg13_lv_nmos[gm]
 let tail_vds = v(xota.tail)

@@ -61,10 +61,76 @@ themselves is about 1e-22 F, so the extracted metal sets the figure that the lay
 Amplifier
 ---------
 
-``menca_ota`` is a folded cascode with a 40u/0.5u NMOS pair, 100 uA of tail and 75 uA PMOS sources,
+``menca_ota`` is a folded cascode whose four cascodes are gain-boosted. The main path keeps the
+40u/0.5u NMOS pair and the split sinks of the first circuit. The PMOS sources are 150u/1u at
+0.5 uA/um, so that source and cascode fit under the highest output at 85 C, and the PMOS cascodes
+are 40u/0.5u. The tail is 160u/1u, so that it keeps most of its current when the input common mode
+falls to 0.55 V at slow_cold. Each NMOS cascode (source near 0.2 V) is driven by ``menca_boostn``, a
+PMOS-input current-mirror amplifier that holds its sink's drain at vrefn (about 0.22 V). Each PMOS
+cascode is driven by ``menca_boostp``, an NMOS-input one that holds its source's drain at vrefp
+(vdd less about 0.14 V). The two references come from menca_bias, from the same ibias, and are
+pulled to their off rails in power-down. The boosters are cells of their own, so the stab bench can
+break each booster loop at its output with the same probe as the main loop.
+
+Each booster has a MIM cap on its output (85 fF on boostn, 100 fF on boostp) that puts its
+crossing between about 25 and 50 MHz: above three times the closed-loop bandwidth (about 7 MHz), so
+its doublet settles well inside a phase, and below the mirror poles of the booster itself.
+
+.. list-table:: OTA alone (``bench/ota_dc.sp``, real bias, outputs over +-0.2 V a side at vcm) and booster loops (``bench/stab.sp``), schematic
+   :header-rows: 1
+
+   * - Corner
+     - DC gain, centre / lowest
+     - gm per input device
+     - Tail V_DS
+     - boostn UGF, PM
+     - boostp UGF, PM
+     - OTA and boosters
+   * - typical
+     - 88.0 / 86.8 dB
+     - 1.09 mS
+     - 0.28 V
+     - 31.5 MHz, 66.6 deg
+     - 42.7 MHz, 61.8 deg
+     - 232 uW
+   * - slow_cold
+     - 87.2 / 83.4 dB
+     - 1.22 mS
+     - 0.16 V
+     - 33.7 MHz, 69.0 deg
+     - 52.5 MHz, 61.2 deg
+     - 206 uW
+   * - slow_hot
+     - 82.0 / 73.7 dB
+     - 0.87 mS
+     - 0.23 V
+     - 24.3 MHz, 70.2 deg
+     - 29.8 MHz, 67.6 deg
+     - 203 uW
+   * - fast_hot
+     - 88.6 / 87.9 dB
+     - 1.00 mS
+     - 0.40 V
+     - 30.6 MHz, 64.0 deg
+     - 35.3 MHz, 62.9 deg
+     - 260 uW
+
+The lowest gain over the swing is at least 73.7 dB at every corner, against 66 dB in the budget,
+and the row ota_gain of signoff/menca.toml now holds it. Three budgets of the plan are still missed
+and recorded here, although no row of the specification depends on them today:
+
+- The tail does not hold its current down to 0.10 V: a copy of it at 0.10 V carries 80 to 81% of
+  its current at 0.30 V at every corner. Its real V_DS is 0.16 V at slow_cold.
+- Counted with the model's saturation voltages, the PMOS source and cascode need 0.038 V more than
+  they have at slow_hot, 0.8 V out. The gain there is still 73.7 dB, because the boosted cascode
+  tolerates a source at the edge of saturation.
+- The OTA with its boosters draws 232 uW at typical against its 210 uW share. The power row is met
+  (see the README) with the rest of the budget.
+
+The first ``menca_ota`` was a plain folded cascode with a 40u/0.5u NMOS pair, 100 uA of tail and 75 uA PMOS sources,
 so each folded branch carries 25 uA. Each bottom sink is split into a half on vbn and a half on cmc,
-which halves the CM loop gain and leaves vbn a fixed floor. On the owner's bench with ideal bias
-(decks in the OTA characterisation, corners as locked):
+which halves the CM loop gain and leaves vbn a fixed floor. With ideal bias (characterisation decks
+run outside CI, at the locked corners) it gave:
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +165,10 @@ gm meets the 0.67 mS budget at every corner, but the DC gain misses the 64 dB bu
 badly at the edge of the swing at slow_hot. Three causes show in the device characterisation: the
 intrinsic gain of sg13_lv NMOS stays at 25 to 35 even at L = 2u; the input pair's output
 conductance loads the folding node; and at 85 C each PMOS needs about 0.2 V before its output
-resistance flattens, so source and cascode do not fit between 0.8 V and 1.08 V. This is the first
-attempt on the gain row (see Gain error below). The next ones are gain-boosted cascodes, and a
-lower output common mode that shares the headroom between the PMOS and NMOS stacks.
-
-The tail has no cascode, so its current follows its own V_DS, which the input common mode sets. It
-runs 7% low at slow_cold and 9% high at fast_hot, and the folded branch doubles that error.
+resistance flattens, so source and cascode do not fit between 0.8 V and 1.08 V. That was the first
+attempt on the gain row (see Gain error below). A lower output common mode was ruled out, because
+in reset the OTA's input common mode equals its output common mode and the tail would starve, so
+the second attempt boosted the cascodes, as described above.
 
 CMFB and precharge
 ------------------
@@ -153,6 +217,57 @@ slow_cold: the operating point found the lines at 1.2 uA, and the AC benches of 
 point lands on the running state even from a nodeset placed on the dead one (vbnc 0.2 V, vbpc and
 pmirror 1.0 V), and a transient started with vbnc at 0.1 V recovers (decks run by hand outside
 CI). The bias_start bench gives 383 ns at slow_cold.
+
+Layout
+------
+
+``layout/menca_core.tcl`` draws the core in Magic from the kit's device generators, and ``make
+layout`` runs it; ``layout/caparray.tcl``, ``cmfb.tcl``, ``switches.tcl`` and ``amp.tcl`` hold the
+procedures for each block, which the one script sources. The capacitor array sits on top, a switch
+bank under each half of it, the amplifier (OTA and boosters) under the banks and the CMFB under the
+amplifier, with every port on the bottom edge. The plus half is the minus half mirrored about the
+array's centre line, and each line that crosses the signal pair (the bias lines, the phase buses,
+the supply straps and the array's dummy tie) is drawn on both halves.
+
+.. image:: layout.png
+
+The array has 18 active units in three rows of six inside a ring of 22 dummies. Each row alternates
+the minus and plus sides, so each unit's mirror image is its twin on the other side, and every
+group's centroid (and that of the two C2 units) lies on the array's centre:
+
+.. list-table:: Unit map, bottom row first (m/p side, group 0 to 3, f for C2)
+   :header-rows: 0
+
+   * - m3
+     - p2
+     - m3
+     - p3
+     - m2
+     - p3
+   * - m0
+     - p1
+     - mf
+     - pf
+     - m1
+     - p0
+   * - p3
+     - m2
+     - p3
+     - m3
+     - p2
+     - m3
+
+The virtual grounds run on TopMetal2 above the rows, one line per side, and leave on the outer
+edges; the bottom plates drop through Metal4 tracks in the channels between rows to Metal3
+collectors that run straight down into the switch banks. The virtual-ground wire reaches the
+amplifier on Metal3 some 5 um from the output wire, and never beside it. The extracted coupling
+from each output to its own virtual ground is 0.12 fF (row coupling of ``signoff/menca_core.toml``),
+well under the 1 fF that would add 0.23% of gain error.
+
+The drawn core passes the kit's DRC with no violation and matches its schematic in LVS (279
+devices, 25 ports), and ``layout/rules.py`` finds no LU.b or wide-line spacing violation (the
+farthest N+ lies 2.9 um from a substrate tie). Each block was checked the same way on its own before
+it was placed.
 
 Bench timing
 ------------
@@ -256,6 +371,45 @@ Failures met
    * - A cross-coupled pair on the folding nodes latched at slow_cold
      - The negative conductance is not robust over corners
      - Dropped
+   * - The DC sweep of the OTA with ideal boosters hung or gave false points
+     - Clamped and unbounded ideal boosters have several DC solutions
+     - The OTA was characterised with the real boosters only
+   * - 55 dB at the edge of the swing at slow_hot with the first boosters
+     - vrefp at vdd - 0.22 V left the PMOS cascode 0.06 V at 0.8 V out
+     - vrefp at vdd - 0.14 V (52 kOhm)
+   * - The boostn loop had 36 deg at 88 MHz
+     - The NMOS cascode gate alone loaded the booster, so it crossed above its own mirror poles
+     - A MIM cap on the booster output, 85 fF in the end
+   * - The boostp loop crossed at 17.5 MHz at slow_hot
+     - 175 fF of gate on 80u PMOS cascodes
+     - Cascodes of 40u/0.5u
+   * - Then 64.7 dB at the edge of the swing, with the boostp input pair at 0.05 V
+     - The PMOS diode loads of boostp took 0.51 V
+     - 12u/0.5u loads and a longer NMOS mirror; 75 dB at the edge
+   * - Then boostp crossed at 63 MHz with 38 deg
+     - The crossing moved above the booster's mirror pole
+     - 100 fF on its output and a 3u/1.5u mirror; 61 to 68 deg
+   * - bias_start took 550 to 705 ns
+     - vbp drove 2.5 times the gate load from 2.5 uA, and vbt had a quarter of its old current
+     - vbp fed with 5 uA and vbt with 1.17 uA into a stack twice as wide; 347 to 438 ns on the schematic
+   * - The OTA DC bench found no operating point at slow_cold
+     - reltol 1e-6 in the deck
+     - vntol 1e-10 and abstol 1e-15 instead
+   * - pSD.i and pSD.j at the switch and CMFB devices
+     - Without the gate contact on the ring side the generator brings the ring's implant too close to the gate ends
+     - Both gate contacts stay; the spare ones are joined into a bar large enough for the Metal1 minimum area
+   * - Bank LVS found 104 nets against 44
+     - Magic's getcell aligns a cell's bounding box, which for the switch unit starts 0.12 um below its origin
+     - Cells are placed by their boxes, read before placing
+   * - LU.d at the 12 um fingers of the amplifier's PMOS
+     - Ring contacts on one side only leave more than 6 um of NWell tie without a contact
+     - The PMOS rings are contacted top and bottom, the widest on every side but the gate's
+   * - M4.b in the amplifier after the boostn cap grew from 65 to 85 fF
+     - The two caps' via stacks moved to 0.6 um apart
+     - The boostp cap moves right to keep its stack 1.6 um from the other
+   * - The circuit fault c2_return_swapped was no longer caught
+     - It patched the schematic of the core, which the benches no longer simulate once the core is extracted
+     - The circuit fault now swaps the booster references on the core's instance in menca_analog, which stays a schematic
 
 Gain error
 ----------

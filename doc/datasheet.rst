@@ -54,8 +54,7 @@ Frame
 A frame is 25 cycles of the 50 MHz clock (500 ns). sample is high in cycles 0 to 10, phi2 and sin in
 0 to 11, phi1 and sri in 13 to 23 and phi1a in 13 to 22, so the ADC holds while feedback is still
 closed and phi1a opens before the bottom plates move. A group that the code leaves out keeps sri
-high, except in cycle 12 of each frame, when it drops for one cycle to renew its switch's bootstrap;
-phi1, phi1a, cm_pre and every sri drop for one cycle as bias_pd falls, for the same reason.
+high, so its bottom plate stays at vcm in both phases.
 After power-down, bias_pd falls two cycles after the release, cm_pre 25 cycles later, and the first
 frame starts at cycle 13, so the first sample is held 1.1 us after the release.
 
@@ -135,22 +134,26 @@ the 1.2 V process.
 
 Swing at 1.2 V. The textbook assumes an op-amp with enough gain and swing. At 1.08 V a folded
 cascode leaves about 0.28 V for each pair of stacked devices, so the full scale is 0.8 Vppd
-(vcm +- 0.2 V a side) and the OTA's DC gain, 53 to 60 dB at the centre and less at the edges of the
-swing, is the largest share of the gain error. The parked C1 groups keep the feedback factor at
-1/9.3 at every code, so that error is the same at every gain.
+(vcm +- 0.2 V a side), and a plain folded cascode gives only 53 to 60 dB at the centre and under
+40 dB at the edge of the swing at 85 C. The OTA's four cascodes are therefore gain-boosted, which
+raises the lowest DC gain over the swing to 74 dB or more at every corner. The parked C1 groups
+keep the feedback factor at 1/9.3 at every code, so the remaining finite-gain error is the same at
+every gain.
 
-CMOS switches. A transmission gate at vcm does not conduct at ss, 1.08 V and -40 C, where the two
-thresholds add up to more than the supply. Every main-path switch is therefore an NMOS whose gate is
-bootstrapped to its driven terminal plus about 0.87 vdd (0.4 to 0.8 kOhm over the corners and the signal range). A
-bootstrap leaks while its switch is held closed, so the phases that a sleep or a parked group holds
-high must drop for one cycle to renew it.
+CMOS switches. Every switch is a transmission gate with its own clock inverter, sized per fF of gate
+(NMOS at 0.35 um, PMOS at 0.18 um). At ss, 1.08 V and -40 C the two thresholds nearly add up to the
+supply, so a gate at vcm has a dead zone where both devices are weak: the unit reaches 2.2 kOhm
+there, against a few hundred ohms at the edges of the range. The sampling and reference positions
+use one unit per unit capacitor, so every group has the same R.C. The reset of the OTA inputs is a
+T-switch whose middle node is tied to vcm while it is open, so its output side couples less than
+1 fF to the virtual ground, which would otherwise add to C2.
 
 Clocked CMFB. The textbook treats the CMFB as a continuous block. Here it is switched-capacitor: two
 150 fF caps sense the output common mode and two 40 fF caps refresh it from vcm - vbcm each frame.
 Because only a fifth of a CM error leaves each frame, the caps are precharged in power-down to the
 charge they hold in operation (outputs at vcm, control side at vbcm, which settles during the
 25-cycle wait), so the first held sample is already within 1 mV of the settled value. The outputs
-are held at vcm by bootstrapped switch cells, because the waking OTA pushes current into them.
+are held at vcm by switch units, because the waking OTA pushes current into them.
 
 Further work
 ------------

@@ -4,8 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it, each hunting one kind of failure through the
 whole design: normal operation, limits and mode changes, and the budgets. They worked concrete cases
 by hand and reported only faults they could show. A second reading of the plan against the
-specification added two more cases (S1 and S2 below). Each finding changed the plan as listed; no
-limit was eased. "Not yet covered" means that the test named does not exist yet or has not been run
+specification added two more cases (S1 and S2 below). The first transistor-level circuit was then
+read as a designer would, and the revised plan by one more reviewer who had no part in it (G1 to
+G6). Each finding changed the plan as listed; no limit was eased. "Not yet covered" means that the test named does not exist yet or has not been run
 at the corner that shows the case.
 
 .. list-table::
@@ -25,16 +26,14 @@ at the corner that shows the case.
      - The settling budget counts the source and input-switch resistance on C1 at wcs
        capacitance: 500 Ohm source, input switch at most 1 kOhm, gm at least 0.67 mS at
        slow_cold, slow_hot and fast_hot.
-     - settle at every corner, with the ADC holding the opposite sample: 0.013% at worst
-       (slow_hot; schematic, signoff run of the README)
+     - settle at every corner, with the ADC holding the opposite sample, {SETTLE}
    * - R2
      - A minimum-length transmission gate at vcm does not conduct at ss, 1.08 V, -40 C, and very
        long devices inject about 1 pC.
      - serious
-     - The switch sweep came first. No length met 1 kOhm within 50 fF of gate at slow_cold, so
-       every main-path switch is an NMOS with a bootstrapped gate (V_GS about vdd).
-     - tg_sweep (design notes, Switches); settle at slow_cold (met) and gain at slow_cold (missed,
-       from the OTA's gain, not the switches)
+     - The switch sweep came first. The first circuit used bootstrapped NMOS gates; since G2 every
+       switch is a transmission gate sized per fF of gate, within 3 kOhm at both slow corners.
+     - tg_sweep (design notes, Switches); settle and gain at slow_cold on the extracted core
    * - R3
      - The ADC held on the same edge that released C2, so it held an output that had lost its
        feedback and taken switch charge, about 0.4% of gain error.
@@ -56,17 +55,16 @@ at the corner that shows the case.
      - serious
      - cm_pre ties cmc and the control-side plates of Cc and Cs to vbcm, which sits at the off
        rail in sleep and settles during the 25-cycle wait; the outputs are tied to vcm through
-       bootstrapped switch cells, since plain gates let the waking OTA pull them 25 mV off at
+       switch units, since small plain gates let the waking OTA pull them 25 mV off at
        slow_cold.
-     - wake at every corner: 1.1 us, the first held sample within 1 mV of the settled value
-       (schematic, signoff run of the README)
+     - wake at every corner, {WAKE}
    * - R6
      - With a fixed ibias the saturation voltages grow about 1.5 times from -40 to 85 C, so
        headroom and DC gain are worst hot at low supply, which the fast corner hid.
      - serious
      - A fourth corner, slow_hot; the gain and headroom budgets hold at slow_cold and slow_hot.
-     - gain and settle at slow_hot (gain missed, pending); the crossing ff, 85 C, 1.08 V (not yet
-       run)
+     - gain and settle at slow_hot on the extracted core; the crossing ff, 85 C, 1.08 V (design
+       notes, Crossings)
    * - R7
      - gain[1:0] went straight into a register, so bits skewed across the loading edge could
        load 00 or 11 and take a sample at the wrong gain with ready high.
@@ -108,14 +106,10 @@ at the corner that shows the case.
        cm_pre stay high through the release with no new edge before the first reset ends, so the
        reset switches may not conduct while ready marks the first sample valid.
      - serious
-     - phi1, phi1a, cm_pre and sri drop for one cycle as bias_pd falls, and a parked group's sri_g
-       drops in cycle 12 of every frame. The bench frame does this today; the sequencer must do the
-       same.
-     - wake at every corner starts from the sleep's DC state, where the bootstraps have leaked; at
-       slow_cold it takes 1.1 us with the renewal (schematic, signoff run of the README) and took
-       1.6 us without it (one schematic run outside CI, made before the output precharge and the
-       wake measurement were changed, not repeated since);
-       seq_bench (not yet covered)
+     - Superseded by G2: the switches are transmission gates, which hold no boost, so no phase is
+       pulsed to renew one. The bench frame and the sequencer's description no longer carry the
+       renewal.
+     - wake at every corner (see G2)
    * - S2
      - The gain error row has only a maximum, and finite OTA gain always makes the error
        negative, so a gain 2.9% low would pass.
@@ -123,3 +117,53 @@ at the corner that shows the case.
      - gain_error, settling and the model's gain difference are magnitudes, the largest over
        the measured signs.
      - tests/test_measure.py, a gain 3% low on either sign
+   * - G1
+     - The plain folded cascode gives 53 to 60 dB at the centre of the swing and under 40 dB at its
+       edges at 1.08 V and 85 C, so the gain error was 3.3% at slow_cold and 7.4% at slow_hot.
+     - serious
+     - Headroom first (wider tail, PMOS at 0.5 uA/um), shown by the OTA's DC bench at both slow
+       corners; then gain-boosted cascodes, at least 66 dB over +-0.2 V a side at every corner,
+       booster loops with at least 60 deg.
+     - ota_gain (ota_dc) at every corner, {OTA_GAIN}; gain_error at every corner, {GAIN}; each
+       booster loop in stab (61 to 70 deg, schematic, design notes); settle at every corner,
+       {SETTLE}; the crossings (design notes)
+   * - G2
+     - The switches were bootstrapped NMOS devices, not the specification's transmission gates; the
+       boosted gate stood 1.99 V above the substrate at fast_hot, and a sleep drained every boost.
+     - serious
+     - One transmission-gate unit per unit capacitor, sized for settling at slow_cold and slow_hot;
+       no boost and no renewal pulses.
+     - tg_sweep on the unit (2.2 kOhm at worst, slow_cold, schematic); settle, gain and wake at
+       every corner, {WAKE}
+   * - G3
+     - A transmission gate of 30 to 57 um at the virtual-ground reset couples each output to its
+       virtual ground by 2.8 to 4.8 fF through its source and drain metal, beside C2, for up to
+       1.1% more gain error at slow_hot.
+     - serious
+     - The reset is its own cell, a T-switch whose middle node goes to vcm while it is open; the
+       extracted coupling is printed and held below 1 fF.
+     - coupling row of signoff/menca_core.toml: {COUPLING}; gain_error at every corner on the
+       extracted core
+   * - G4
+     - A lower output CM for the PMOS stack starves the tail, because in reset the OTA's input CM
+       equals its output CM.
+     - serious
+     - The output CM stays at vcm; the tail is widened and the PMOS run at a lower current density.
+     - ota_dc at slow_cold and slow_hot (tail V_DS 0.16 V at slow_cold; the tail keeps 80% of its
+       current at 0.10 V, the PMOS pair lacks 0.04 V at slow_hot by the model's saturation
+       voltages: budgets missed and recorded in the design notes, rows met); gain at both slow
+       corners
+   * - G5
+     - A lower output CM with the precharge still at vcm starts every wake about 50 mV off the
+       loop's level, which decays by a fifth a frame, so the wake misses 2 us.
+     - serious
+     - The output CM stays at vcm, so no vocm line is needed.
+     - wake at every corner, {WAKE}
+   * - G6
+     - The settling budget left out the junction and overlap capacitance of the larger switches on
+       each output and the C2 switch in series.
+     - moderate
+     - C_Leff of about 1.85 pF and R_C2.C2 in the budget, gm at least 0.75 mS away from typical;
+       C2 and precharge switches sized to their own R.C.
+     - settle at every corner on the extracted core, {SETTLE}; gm per input device 0.87 to
+       1.22 mS (ota_dc, schematic)

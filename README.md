@@ -14,52 +14,68 @@ out stays at vcm in both phases, so the feedback factor and the loop are the sam
 ```
  inp, inn --> input and reference switches --> C1 array (1,1,2,4 units) --> OTA --> outp, outn --> ADC
  vcm -------> reference of the array, the reset and the CMFB          C2 <--'  ^ SC CMFB
- ibias -----> menca_bias --> vbn, vbnc, vbp, vbpc, vbt, vbcm ----------------'
+ ibias -----> menca_bias --> vbt, vbn, vbp, vbcm, vrefn, vrefp ---------------'
  phases, bias_pd, cm_pre (bench stand-in for the sequencer) --> core
 ```
 
 | Cell | View | Contents |
 |---|---|---|
-| menca_ota | xschem, from `xschem/menca_ota.py` | folded cascode, NMOS input pair, split CM sinks |
-| menca_cmfb | xschem, hand-written | switched-capacitor CMFB with the precharge of cmc |
-| menca_bias | xschem, from `xschem/menca_bias.py` | wide-swing cascode bias from ibias, power-down and start-up |
-| menca_tg | xschem, from `xschem/menca_tg.py` | bootstrapped NMOS switch, one size for every main-path position |
+| menca_ota | xschem, hand-drawn | folded cascode, NMOS input pair, split CM sinks; cascode gates and sensed nodes are ports |
+| menca_boostn, menca_boostp | xschem, hand-drawn | gain boosters of the NMOS and PMOS cascodes, with their compensation caps |
+| menca_cmfb | xschem, hand-drawn | switched-capacitor CMFB with the precharge of cmc |
+| menca_bias | xschem, from `xschem/menca_bias.py` | wide-swing cascode bias and booster references from ibias, power-down and start-up |
+| menca_tg | xschem, hand-drawn | transmission-gate unit with its clock inverter, one per unit capacitor |
+| menca_rst | xschem, hand-drawn | virtual-ground reset, a T-switch whose middle node goes to vcm while it is open |
 | menca_caparray | xschem, from `xschem/menca_caparray.py` | 2 x (8 C1 + 1 C2) units of 401 fF, with dummies |
-| menca_core | SPICE, hand-written | OTA, CMFB, 24 switch cells (with the output precharge), array and estimated wire loads |
+| menca_core | SPICE, hand-written; layout from `layout/menca_core.tcl` | OTA, boosters, CMFB, 38 switch units, two reset switches and the array |
 | menca_analog | SPICE, hand-written | menca_core and menca_bias |
 
-The sequencer, the real-number model and the drawn core are not built yet; `signoff/pending`
-lists them. Until the sequencer exists, the phases come from bench sources through the kit's
-sg13g2 logic and buffer cells on their transistor netlists (`bench/frame.spice`).
+The core is drawn in Magic by `layout/menca_core.tcl`, which `make layout` runs, and every row of
+`signoff/menca.toml` is simulated on its extraction. The bias generator stays a schematic. The
+sequencer and the real-number model are not built yet; `signoff/pending` lists them. Until the
+sequencer exists, the phases come from bench sources through the kit's sg13g2 logic and buffer
+cells on their transistor netlists (`bench/frame.spice`).
+
+![Layout of the core](doc/layout.png)
 
 ## Results
 
-Each row is judged at every corner that the limits name. Figures from `signoff run signoff/menca.toml` of 2026-12-25 (signoff 1.6c), on the schematic
-(xschem netlists with estimated wire loads; no layout exists). Typical is tt, 1.2 V, 27 C; the other
-corners are slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V,
-85 C).
+Each row is judged at every corner that the limits name. Figures from `signoff run
+signoff/menca.toml` and `signoff run signoff/menca_core.toml` of 2026-12-25 (signoff 1.6c), with the
+core extracted from its layout (Magic, capacitance) and the bias generator and the bench's logic
+cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V,
+-40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | Typical | Other corners | Status |
 |---|---|---|---|---|
-| gain_error | at most 1.5% | 1.42 to 1.45% over the four codes | fast_hot 1.39 to 1.42%, slow_cold 3.03 to 3.34%, slow_hot 6.70 to 7.41% | met at typical and fast_hot; pending at slow_cold and slow_hot (OTA gain) |
-| settling | at most 0.2% | 0.0019% | 0.0010 to 0.013% (slow_hot worst) | met |
-| offset | within +-2 mV, 3 sigma | -0.19 to +0.22 mV (30 mismatch samples) | typical only | met |
-| noise | at most 150 uVrms | 79.2 uVrms | 70.5 (slow_cold) to 87.9 (fast_hot) | met |
+| gain_error | at most 1.5% | 0.068 to 0.106% over the four codes | 0.067 to 0.158% (slow_hot worst) | met |
+| settling | at most 0.2% | 0.0005% | 0.0013 to 0.011% (slow_hot worst) | met |
+| settling_core (menca_core) | at most 0.2% | 0.0005% | 0.0013 to 0.011% (slow_hot worst) | met |
+| coupling (menca_core, own row) | at most 1 fF | 0.12 fF from each output to its own virtual ground | same netlist at every corner | met |
+| offset | within +-2 mV, 3 sigma | -0.10 to +0.09 mV (30 mismatch samples) | typical only | met |
+| noise | at most 150 uVrms | 91.4 uVrms | 76.8 (slow_cold) to 112.4 (fast_hot) | met |
 | wakeup | at most 2 us | 1.1 us | 1.1 us at every corner | met |
-| pd_current | at most 2 uA | 0.005 uA | 0.0004 to 0.23 uA (fast_hot) | met; the sequencer's share is not in it |
-| power | at most 400 uW | 205.6 uW | typical only | met; the sequencer's share is not in it |
+| pd_current | at most 2 uA | 0.022 uA | 0.002 to 0.82 uA (fast_hot) | met; the sequencer's share is not in it |
+| power | at most 400 uW | 266.7 uW | typical only | met; the sequencer's share is not in it |
 | function_typical | at least 16 samples | 16 | typical only | met |
 | function | at least 6 samples | 6 | 6 at every corner | met |
-| stability_dm | at least 60 deg | 88.5 deg | 86.5 (fast_hot) to 98.0 (slow_cold) | met |
-| stability_cm | at least 45 deg | 91.4 deg | 91.0 (fast_hot) to 92.4 (slow_cold) | met |
-| startup | at most 500 ns | 323 ns | 323 (fast_hot) to 383 ns (slow_cold) | met |
+| stability_dm | at least 60 deg | 70.6 deg | 63.8 (fast_hot) to 76.2 (slow_cold) | met |
+| stability_cm | at least 45 deg | 90.1 deg | 89.9 (slow_hot) to 90.8 (slow_cold) | met |
+| startup | at most 500 ns | 384 ns | 347 (slow_cold) to 438 ns (fast_hot) | met |
+| ota_gain (own row, OTA alone, schematic) | at least 66 dB | 86.8 dB | 73.7 (slow_hot) to 87.9 dB (fast_hot) | met |
 | model_gain | at most 0.05 dB | not built | | pending: no model yet |
 | hd3 (stretch) | at most -60 dBc | not built | | pending: no model yet |
 | seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | not built | | pending: no sequencer yet |
 
-The planted fault c2_return_swapped (the inverting side's C2 returned to the wrong output) is
-caught: function falls from 6 to 0 samples. The verdict of that run is SIGNOFF OPEN, with every
+The drawn core passes the kit's DRC with no violation and matches its schematic in LVS (279
+devices, 25 ports); `make rules` measures LU.b and the wide-line spacing rules on it with the
+project's own script (no violation, the farthest N+ 2.9 um from a substrate tie). The verdict of
+`signoff/menca_core.toml` is SIGNOFF PASS; that of `signoff/menca.toml` is SIGNOFF OPEN, with every
 failing row on `signoff/pending`.
+
+Two faults are planted. booster_refs_swapped (the booster references swapped on the core's
+instance) is caught by function, whose good samples fall from 6 to 0. c2_unit_wrong_side (one C2
+unit's top plate drawn onto the other side's virtual ground) is caught by LVS of the drawn core.
 
 ![Gain error against the gain code](doc/gain_error.png) ![Wake-up](doc/wake.png)
 

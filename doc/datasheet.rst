@@ -7,9 +7,9 @@ receiver. Its gain is 0, 6, 12 or 18 dB, set by the number of C1 units that samp
 each sample is held by the ADC at the end of a 220 ns amplification phase. The OTA's offset and
 flicker noise are stored in the reset phase and cancel in the amplification phase.
 
-This issue of the datasheet covers the analog part (menca_analog) on schematic netlists with
-estimated wire loads. The sequencer is not built yet, so its pins are the phases themselves, driven
-in every bench through the kit's logic cells.
+This issue of the datasheet covers the analog part (menca_analog), with the core extracted from its
+layout and the bias generator as a schematic. The sequencer is not built yet, so its pins are the
+phases themselves, driven in every bench through the kit's logic cells.
 
 Pins
 ----
@@ -61,9 +61,10 @@ frame starts at cycle 13, so the first sample is held 1.1 us after the release.
 Performance
 -----------
 
-Schematic figures (xschem netlists with estimated wire loads) from ``signoff run
-signoff/menca.toml`` of 2026-12-25. The worst corner is the worst of typical, slow_cold (ss,
-1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+Figures from ``signoff run signoff/menca.toml`` and ``signoff run signoff/menca_core.toml`` of
+2026-12-25, on the core extracted from its layout (Magic, capacitance) with the bias generator as a
+schematic. The worst corner is the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss,
+1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -75,48 +76,53 @@ signoff/menca.toml`` of 2026-12-25. The worst corner is the worst of typical, sl
      - Limit
    * - Gain error against C1/C2, magnitude
      - 0 to 18 dB, both signs
-     - 1.45%
-     - 7.41% (slow_hot, 18 dB); 1.42% at fast_hot
-     - 1.5% (missed at slow_cold and slow_hot)
+     - 0.11%
+     - 0.16% (slow_hot, 18 dB)
+     - 1.5%
    * - Settling error at the ADC's hold
      - 18 dB, full-scale step
-     - 0.0019%
-     - 0.013% (slow_hot)
+     - 0.0005%
+     - 0.011% (slow_hot)
      - 0.2%
+   * - Output to own virtual ground coupling
+     - extracted
+     - 0.12 fF
+     - same at every corner
+     - 1 fF (design budget)
    * - Input-referred offset, 3 sigma
      - 30 mismatch samples
-     - -0.19 / +0.22 mV
+     - -0.10 / +0.09 mV
      - typical only
      - +-2 mV
    * - Input-referred noise per sample
-     - 18 dB, with the sampled kT/C
-     - 79 uVrms
-     - 88 uVrms (fast_hot)
+     - 18 dB, with the sampled kT/C (estimate)
+     - 91 uVrms
+     - 112 uVrms (fast_hot)
      - 150 uVrms
    * - Wake-up to 0.5% of full scale
-     - after a sleep with leaked bootstraps
+     - from the DC state of the sleep
      - 1.1 us
      - 1.1 us
      - 2 us
    * - Supply current in power-down
      - ibias and phases stopped
-     - 0.005 uA
-     - 0.23 uA (fast_hot)
+     - 0.022 uA
+     - 0.82 uA (fast_hot)
      - 2 uA
    * - Power
      - 2 MS/s, ibias included
-     - 206 uW
+     - 267 uW
      - typical only
      - 400 uW
    * - Phase margin, differential / common mode
      - reset and amplification loops
-     - 88.5 / 91.4 deg
-     - 86.5 / 91.0 deg (fast_hot)
+     - 70.6 / 90.1 deg
+     - 63.8 deg (fast_hot) / 89.9 deg (slow_hot)
      - 60 / 45 deg
    * - Bias start-up, every branch to 5%
      - from bias_pd falling
-     - 323 ns
-     - 383 ns (slow_cold)
+     - 384 ns
+     - 438 ns (fast_hot)
      - 500 ns
 
 The power-down current and the power leave out the sequencer, which is not built yet.

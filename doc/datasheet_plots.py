@@ -80,7 +80,7 @@ def main():
     axis.set_xlabel('gain (dB)')
     axis.set_xticks([0, 6, 12, 18])
     axis.set_ylabel('|gain error| (%)')
-    axis.set_title('Gain error, schematic')
+    axis.set_title('Gain error, extracted core')
     finish(figure, axis, output / 'gain_error.png')
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=72)
@@ -92,7 +92,7 @@ def main():
     axis.axhspan(-band, band, color='green', alpha=0.1, label='0.5% of full scale')
     axis.set_xlabel('time after release (us)')
     axis.set_ylabel('held sample - settled (mV)')
-    axis.set_title('Wake-up from a 20 us sleep, code 3, schematic')
+    axis.set_title('Wake-up from a 20 us sleep, code 3, extracted core')
     finish(figure, axis, output / 'wake.png')
     return 0
 

@@ -26,7 +26,7 @@ at the corner that shows the case.
      - The settling budget counts the source and input-switch resistance on C1 at wcs
        capacitance: 500 Ohm source, input switch at most 1 kOhm, gm at least 0.67 mS at
        slow_cold, slow_hot and fast_hot.
-     - settle at every corner, with the ADC holding the opposite sample, {SETTLE}
+     - settle at every corner, with the ADC holding the opposite sample, 0.011% at worst (slow_hot; extracted core, signoff runs of the README)
    * - R2
      - A minimum-length transmission gate at vcm does not conduct at ss, 1.08 V, -40 C, and very
        long devices inject about 1 pC.
@@ -57,7 +57,7 @@ at the corner that shows the case.
        rail in sleep and settles during the 25-cycle wait; the outputs are tied to vcm through
        switch units, since small plain gates let the waking OTA pull them 25 mV off at
        slow_cold.
-     - wake at every corner, {WAKE}
+     - wake at every corner, 1.1 us at every corner (extracted core, signoff run of the README)
    * - R6
      - With a fixed ibias the saturation voltages grow about 1.5 times from -40 to 85 C, so
        headroom and DC gain are worst hot at low supply, which the fast corner hid.
@@ -124,9 +124,9 @@ at the corner that shows the case.
      - Headroom first (wider tail, PMOS at 0.5 uA/um), shown by the OTA's DC bench at both slow
        corners; then gain-boosted cascodes, at least 66 dB over +-0.2 V a side at every corner,
        booster loops with at least 60 deg.
-     - ota_gain (ota_dc) at every corner, {OTA_GAIN}; gain_error at every corner, {GAIN}; each
+     - ota_gain (ota_dc) at every corner, 73.7 dB at worst (slow_hot; schematic, signoff run of the README); gain_error at every corner, 0.16% at worst (slow_hot, 18 dB; extracted core, signoff run of the README); each
        booster loop in stab (61 to 70 deg, schematic, design notes); settle at every corner,
-       {SETTLE}; the crossings (design notes)
+       0.011% at worst (slow_hot; extracted core, signoff runs of the README); the crossings (design notes)
    * - G2
      - The switches were bootstrapped NMOS devices, not the specification's transmission gates; the
        boosted gate stood 1.99 V above the substrate at fast_hot, and a sleep drained every boost.
@@ -134,7 +134,7 @@ at the corner that shows the case.
      - One transmission-gate unit per unit capacitor, sized for settling at slow_cold and slow_hot;
        no boost and no renewal pulses.
      - tg_sweep on the unit (2.2 kOhm at worst, slow_cold, schematic); settle, gain and wake at
-       every corner, {WAKE}
+       every corner, 1.1 us at every corner (extracted core, signoff run of the README)
    * - G3
      - A transmission gate of 30 to 57 um at the virtual-ground reset couples each output to its
        virtual ground by 2.8 to 4.8 fF through its source and drain metal, beside C2, for up to
@@ -142,7 +142,7 @@ at the corner that shows the case.
      - serious
      - The reset is its own cell, a T-switch whose middle node goes to vcm while it is open; the
        extracted coupling is printed and held below 1 fF.
-     - coupling row of signoff/menca_core.toml: {COUPLING}; gain_error at every corner on the
+     - coupling row of signoff/menca_core.toml: 0.12 fF (extracted, signoff run of the README); gain_error at every corner on the
        extracted core
    * - G4
      - A lower output CM for the PMOS stack starves the tail, because in reset the OTA's input CM
@@ -158,12 +158,12 @@ at the corner that shows the case.
        loop's level, which decays by a fifth a frame, so the wake misses 2 us.
      - serious
      - The output CM stays at vcm, so no vocm line is needed.
-     - wake at every corner, {WAKE}
+     - wake at every corner, 1.1 us at every corner (extracted core, signoff run of the README)
    * - G6
      - The settling budget left out the junction and overlap capacitance of the larger switches on
        each output and the C2 switch in series.
      - moderate
      - C_Leff of about 1.85 pF and R_C2.C2 in the budget, gm at least 0.75 mS away from typical;
        C2 and precharge switches sized to their own R.C.
-     - settle at every corner on the extracted core, {SETTLE}; gm per input device 0.87 to
+     - settle at every corner on the extracted core, 0.011% at worst (slow_hot; extracted core, signoff runs of the README); gm per input device 0.87 to
        1.22 mS (ota_dc, schematic)

@@ -50,7 +50,7 @@ cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold
 |---|---|---|---|---|
 | gain_error | at most 1.5% | 0.068 to 0.106% over the four codes | 0.067 to 0.158% (slow_hot worst) | met |
 | settling | at most 0.2% | 0.0005% | 0.0013 to 0.011% (slow_hot worst) | met |
-| settling_core (menca_core) | at most 0.2% | 0.0005% | 0.0013 to 0.011% (slow_hot worst) | met |
+| settling_core (menca_core) | at most 0.2% | 0.00055% | 0.0013 to 0.0107% (slow_hot worst) | met |
 | coupling (menca_core, own row) | at most 1 fF | 0.12 fF from each output to its own virtual ground | same netlist at every corner | met |
 | offset | within +-2 mV, 3 sigma | -0.10 to +0.09 mV (30 mismatch samples) | typical only | met |
 | noise | at most 150 uVrms | 91.4 uVrms | 76.8 (slow_cold) to 112.4 (fast_hot) | met |
@@ -88,41 +88,47 @@ kit in `$PDK_ROOT` (default `/opt/pdk`).
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves and runs the whole circuit at typical, printing its held samples |
-| `make test` | what `.ci/run` calls: netlists, unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | netlists the leaves, draws the core and runs the whole circuit at typical, printing its held samples |
+| `make layout` | draws the core with Magic into `build/layout/menca_core.gds` |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn core (`layout/rules.py`) |
+| `make test` | what `.ci/run` calls: netlists, unit tests, the layout and its rules, then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/menca.toml BENCH --corner typical` | one bench at one corner |
-| `make plots` | reruns the switch sweep and redraws `doc/tg_sweep.png`, and draws `doc/gain_error.png` and `doc/wake.png` from the last signoff run (needs matplotlib) |
+| `make plots` | reruns the switch sweep and redraws `doc/tg_sweep.png`, draws `doc/layout.png` from the built core, and `doc/gain_error.png` and `doc/wake.png` from the last signoff run (needs matplotlib) |
 
-pytest and matplotlib come from PyPI; `.ci/run` installs pytest.
+The build also needs Magic and the klayout Python module. pytest, klayout and matplotlib come from
+PyPI; `.ci/run` installs pytest and klayout.
 
 ### Bench times
 
-ngspice's own time for each run of the signoff run above (total elapsed time for the transient
-decks, analysis time for the AC and start-up decks, which print it through rusage). signoff runs
-them in parallel on 8 cores; the whole run took 5 min 54 s, the spec part 312 s and the fault
-42 s.
+ngspice's own time for each run of the signoff run of `signoff/menca.toml` above, on the extracted
+core (total elapsed time for the transient decks, analysis time for the AC and start-up decks,
+which print it through rusage; the OTA's DC bench prints none). signoff runs them in parallel on 8
+cores; the whole run took 17 min 50 s, the spec part 963 s and the fault 108 s. The extracted core
+makes every transient run three to four times slower than the schematic with estimated wire loads
+did. `signoff run signoff/menca_core.toml` took 2 min 10 s.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| gain | 16 (4 codes x 4 corners) | 34.5 to 41.5 | 581 |
-| settle | 4 | 29.7 to 32.0 | 123 |
-| offset | 30 mismatch samples at typical | 13.7 to 18.4 | 476 |
-| noise | 4 | 0.9 to 1.3 | 4 |
-| wake | 4 | 112 to 120 | 472 |
-| pd | 4 | 1.5 to 2.0 | 7 |
-| power | 1 | 27.0 | 27 |
-| whole_codes | 1 | 79.2 | 79 |
-| whole | 4 | 31.8 to 36.3 | 137 |
-| stab | 4 | 21.8 to 91.3 | 159 |
-| bias_start | 4 | 5.5 to 5.8 | 23 |
+| gain | 16 (4 codes x 4 corners) | 114 to 146 | 1942 |
+| settle | 4 | 101 to 109 | 419 |
+| offset | 30 mismatch samples at typical | 51 to 65 | 1717 |
+| noise | 4 | 2.3 to 6.5 | 20 |
+| wake | 4 | 440 to 450 | 1783 |
+| pd | 4 | 6.7 to 8.3 | 30 |
+| power | 1 | 100 | 100 |
+| whole_codes | 1 | 291 | 291 |
+| whole | 4 | 116 to 138 | 509 |
+| stab | 4 | 85 to 121 | 420 |
+| bias_start | 4 | 18 to 26 | 91 |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics, their symbols, the device-table scripts that type out all but menca_cmfb, and `draw.py`, which they share |
+| `xschem/` | leaf schematics and their symbols; the scripts that type out menca_bias and menca_caparray from their device tables, and `draw.py`, which they share |
 | `spice/` | menca_core and menca_analog |
-| `bench/` | ngspice decks, the bench frame and loop, and `measure.py`, which turns what a deck prints into figures |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, their cases, and the planted fault |
+| `layout/` | the Magic script of the core and its block procedures, and `rules.py`, our measurement of LU.b and the wide-line spacing |
+| `bench/` | ngspice decks, the bench frame and loop, `measure.py`, which turns what a deck prints into figures, and `coupling.py`, which reads the extracted coupling |
+| `signoff/` | the configurations (the whole IP, and the drawn core), the locked limits and the pending list |
+| `tests/` | unit tests of the measurements and the rule script, their cases, and the planted faults |
 | `doc/` | datasheet, design notes, the design review table, and the plots with the scripts that draw them |

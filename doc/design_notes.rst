@@ -1,10 +1,10 @@
 Design notes
 ============
 
-These notes keep the reasons behind the first transistor-level circuit and every failure met while
-building it, each with its cause and fix. Figures name the run or deck that made them. Every figure
-here comes from schematic netlists (xschem leaves with the estimated wire loads of menca_core); no
-layout exists yet.
+These notes keep the reasons behind the circuit and its layout and every failure met while building
+them, each with its cause and fix. Figures name the run or deck that made them and say whether they
+come from the schematic (xschem leaves; the first circuit also carried estimated wire loads) or from
+the core extracted from its layout.
 
 Switches
 --------
@@ -218,6 +218,13 @@ point lands on the running state even from a nodeset placed on the dead one (vbn
 pmirror 1.0 V), and a transient started with vbnc at 0.1 V recovers (decks run by hand outside
 CI). The bias_start bench gives 383 ns at slow_cold.
 
+For the boosted OTA the bias gained two lines, vrefn (2.5 uA into an 80 kOhm rppd, about 0.22 V)
+and vrefp (vdd less about 0.14 V across 52 kOhm), each pulled to its off rail in power-down. The
+OTA's larger PMOS sources load vbp with 2.5 times the old gate area, and the wider tail runs at a
+quarter of the old current density, so with the old feeds the bias took 550 to 705 ns to start
+(signoff run on the extracted core). vbp is now fed with 5 uA and vbt with 1.17 uA into a stack
+twice as wide, and every branch settles within 347 to 438 ns (signoff run of the README).
+
 Layout
 ------
 
@@ -269,6 +276,77 @@ devices, 25 ports), and ``layout/rules.py`` finds no LU.b or wide-line spacing v
 farthest N+ lies 2.9 um from a substrate tie). Each block was checked the same way on its own before
 it was placed.
 
+Crossings
+---------
+
+Before the corners were taken as closed, each block's shortest bench ran once, outside CI, at the
+crossings that the specification's ranges allow beyond the four locked corners: ff at -40 C and
+1.32 V (stability), ff at 85 C and 1.08 V (headroom and gain), and the passives against the
+transistors (ff with res and cap at wcs, ss with them at bcs, cold and hot). These were ``signoff
+sim`` runs of the project's benches on the extracted core, with a configuration that carried only
+these corners and the options of ``signoff/menca.toml``; the input common mode was 0.65 V at ff
+with 1.32 V and 0.55 V elsewhere.
+
+.. list-table:: Crossing runs (extracted core; ota_dc and stab on the OTA's schematic)
+   :header-rows: 1
+
+   * - Corner
+     - ota_gain
+     - stab DM / CM
+     - boostn / boostp loop
+     - startup
+     - settling
+     - gain error, 18 dB
+   * - ff, -40 C, 1.32 V, bcs
+     - 93.4 dB
+     - 69.2 / 90.5 deg
+     - 61.9 / 54.7 deg
+     - 356 ns
+     - 0.0016%
+     - 0.094%
+   * - ff, 85 C, 1.08 V, bcs
+     - 76.9 dB
+     - 61.3 / 90.1 deg
+     - 65.6 / 66.5 deg
+     - 413 ns
+     - 0.0033%
+     - 0.162%
+   * - ff, 85 C, 1.32 V, wcs
+     - 89.6 dB
+     - 72.7 / 90.6 deg
+     - 67.0 / 62.0 deg
+     - 432 ns
+     - 0.0042%
+     - 0.102%
+   * - ss, -40 C, 1.08 V, bcs
+     - 82.6 dB (see below)
+     - 67.9 / 90.4 deg
+     - 66.0 / 61.2 deg
+     - 349 ns
+     - 0.0009%
+     - 0.128%
+   * - ss, 85 C, 1.08 V, bcs
+     - 73.5 dB (see below)
+     - 61.9 / 89.5 deg
+     - 67.5 / 69.2 deg
+     - 415 ns
+     - 0.0026%
+     - 0.199%
+
+Every row of the specification holds at every crossing, and the ff, 85 C, 1.08 V case that gave
+3.0 to 3.4% of gain error with the plain folded cascode now gives 0.16%. Two things did not hold:
+
+- At ff, -40 C and 1.32 V the boostp loop crosses at 64 MHz with 54.7 deg, short of the 60 deg
+  budget of the booster loops; its mirror pole sits close above that crossing when the devices are
+  fast and cold. The main loops keep 69 and 90 deg there and the settling row shows no doublet
+  (0.0016%), so no row fails. A larger compensation cap would push the crossing at slow_hot
+  (30 MHz) under the 21 MHz floor, so the fix is a lead zero in the booster, not yet made. The case
+  stands in ``signoff/pending`` with its figure.
+- The OTA's DC bench found no operating point at the two ss corners with bcs passives with 100 Gohm
+  node shunts; with 1 Tohm (the option of the first circuit) it converged and gave the figures
+  above. This is the bench's convergence, not the circuit: gain and settling at the same corners
+  run through.
+
 Bench timing
 ------------
 
@@ -318,8 +396,8 @@ Failures met
    * - The output CM started 25 to 30 mV off after a wake at slow_cold and took about 20 frames
        to recover
      - Plain-gate output precharge switches (17 kOhm) against the waking OTA's CM current
-     - The output precharge uses two menca_tg cells, and cm_pre drops for one cycle at the release
-       to renew their bootstraps
+     - The output precharge uses two switch cells (bootstrapped then, transmission-gate units
+       since)
    * - The wake measurement took the eighth held sample as settled while the slow corners still
        moved 0.25 mV a frame
      - Eight samples were too few, and nothing checked that the last ones had stopped moving
@@ -343,7 +421,8 @@ Failures met
    * - The reset loop read 36 deg of margin at 175 MHz at slow_hot, where typical gave 88 deg
      - The AC operating point holds every closed switch in its leaked state, so the C1 bottoms and
        the reset short barely conducted and the virtual ground no longer loaded the OTA
-     - The AC benches feed the switch cells from the level of a fresh bootstrap (vdds)
+     - The AC benches fed the switch cells from the level of a fresh bootstrap (vdds); the
+       transmission gates need no such feed
    * - With 10 MOhm the amplification loop gain rose with frequency below 30 kHz and stayed under 1
      - The DC path returned from the OTA side of the break, so it closed a loop that the probe did not
        break
@@ -414,11 +493,15 @@ Failures met
 Gain error
 ----------
 
-The gain error row (1.5%) is met at typical with little margin, and the OTA's DC gain is the main
-share of it (see Amplifier). The attempts are recorded here as they are made.
+The gain error row (1.5%) was met only at typical and fast_hot by the first circuit, with the OTA's
+DC gain as the main share of the error (see Amplifier). The attempts are recorded here.
 
 1. Folded cascode as above, bias rescaled: typical 1.42 to 1.45% over the four codes, fast_hot
-   1.39 to 1.42%, slow_cold 3.0 to 3.3% and slow_hot 6.7 to 7.4% (signoff run of the README). The
+   1.39 to 1.42%, slow_cold 3.0 to 3.3% and slow_hot 6.7 to 7.4% (signoff run of the first circuit, schematic). The
    slow corners were read 0.8 points lower before the output precharge used switch cells, because
    the gain bench then took its samples while the output CM was still recovering (CMFB and
    precharge, above).
+2. Gain-boosted cascodes (Amplifier, above), transmission-gate switches, the drawn core: 0.067 to
+   0.158% over every code and corner on the extracted core (signoff run of the README), slow_hot at
+   18 dB the worst. The row is met with a margin of nearly ten times; what is left is the booster's
+   finite loop gain at the edge of the swing and the parasitic capacitance of the virtual ground.

@@ -14,12 +14,12 @@ noise v(outp,outn) v.xloop.vinp dec 20 1k 10G
 setplot noise1
 wrdata noise.txt onoise_spectrum
 
-* 13 cycles from phi1a opening to the ADC holding; capacitances of the virtual ground from the
-* array and menca_core's estimated loads (8 and 9 units of 401 fF, 30 fF wiring, 25 fF OTA gate)
+* 13 cycles from phi1a opening to the ADC holding; capacitances of the virtual ground: 8 and 9
+* units of 401 fF, 132 fF of extracted wiring, 20 fF of the open reset switch, 25 fF of OTA gate
 let gain_ideal = 8
 let cds_interval = 260e-9
 let c_input = 8*401e-15
-let c_total = 9*401e-15+30e-15+25e-15
+let c_total = 9*401e-15+132e-15+20e-15+25e-15
 print gain_ideal cds_interval c_input c_total
 * the run time, for the bench-time table of the README
 rusage time

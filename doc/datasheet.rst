@@ -96,8 +96,8 @@ schematic. The worst corner is the worst of typical, slow_cold (ss, 1.08 V, -40 
      - +-2 mV
    * - Input-referred noise per sample
      - 18 dB, with the sampled kT/C (estimate)
-     - 91 uVrms
-     - 112 uVrms (fast_hot)
+     - 92 uVrms
+     - 113 uVrms (fast_hot)
      - 150 uVrms
    * - Wake-up to 0.5% of full scale
      - from the DC state of the sleep

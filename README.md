@@ -53,7 +53,7 @@ cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold
 | settling_core (menca_core) | at most 0.2% | 0.00055% | 0.0013 to 0.0107% (slow_hot worst) | met |
 | coupling (menca_core, own row) | at most 1 fF | 0.12 fF from each output to its own virtual ground | same netlist at every corner | met |
 | offset | within +-2 mV, 3 sigma | -0.10 to +0.09 mV (30 mismatch samples) | typical only | met |
-| noise | at most 150 uVrms | 91.4 uVrms | 76.8 (slow_cold) to 112.4 (fast_hot) | met |
+| noise | at most 150 uVrms | 91.9 uVrms | 77.3 (slow_cold) to 112.9 (fast_hot); from `signoff sim ... noise` after its virtual-ground capacitance took the extracted wiring | met |
 | wakeup | at most 2 us | 1.1 us | 1.1 us at every corner | met |
 | pd_current | at most 2 uA | 0.022 uA | 0.002 to 0.82 uA (fast_hot) | met; the sequencer's share is not in it |
 | power | at most 400 uW | 266.7 uW | typical only | met; the sequencer's share is not in it |

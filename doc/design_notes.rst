@@ -229,8 +229,8 @@ Layout
 ------
 
 ``layout/menca_core.tcl`` draws the core in Magic from the kit's device generators, and ``make
-layout`` runs it; ``layout/caparray.tcl``, ``cmfb.tcl``, ``switches.tcl`` and ``amp.tcl`` hold the
-procedures for each block, which the one script sources. The capacitor array sits on top, a switch
+layout`` runs it. The script holds a section of procedures for each block (array, CMFB, switches,
+amplifier), which draw the blocks as cells, and then places and wires them. The capacitor array sits on top, a switch
 bank under each half of it, the amplifier (OTA and boosters) under the banks and the CMFB under the
 amplifier, with every port on the bottom edge. The plus half is the minus half mirrored about the
 array's centre line, and each line that crosses the signal pair (the bias lines, the phase buses,

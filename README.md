@@ -127,7 +127,7 @@ did. `signoff run signoff/menca_core.toml` took 2 min 10 s.
 |---|---|
 | `xschem/` | leaf schematics and their symbols; the scripts that type out menca_bias and menca_caparray from their device tables, and `draw.py`, which they share |
 | `spice/` | menca_core and menca_analog |
-| `layout/` | the Magic script of the core and its block procedures, and `rules.py`, our measurement of LU.b and the wide-line spacing |
+| `layout/` | `menca_core.tcl`, the Magic script that draws the core, and `rules.py`, our measurement of LU.b and the wide-line spacing |
 | `bench/` | ngspice decks, the bench frame and loop, `measure.py`, which turns what a deck prints into figures, and `coupling.py`, which reads the extracted coupling |
 | `signoff/` | the configurations (the whole IP, and the drawn core), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the rule script, their cases, and the planted faults |

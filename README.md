@@ -77,6 +77,12 @@ Two faults are planted. booster_refs_swapped (the booster references swapped on 
 instance) is caught by function, whose good samples fall from 6 to 0. c2_unit_wrong_side (one C2
 unit's top plate drawn onto the other side's virtual ground) is caught by LVS of the drawn core.
 
+The shortest benches were also run once, outside CI, at the crossings of the specification's ranges
+(ff cold at 1.32 V, ff hot at 1.08 V, passives against transistors). Every row holds there, but the
+boostp loop has 54.7 deg at ff, -40 C, 1.32 V against the 60 deg budget of the booster loops, which
+stands in `signoff/pending`. Three budgets of the OTA (tail at 0.10 V, PMOS headroom at slow_hot,
+its power share) are also missed with no row failing; the design notes give the figures.
+
 ![Gain error against the gain code](doc/gain_error.png) ![Wake-up](doc/wake.png)
 
 ## Running it

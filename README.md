@@ -41,7 +41,8 @@ cells on their transistor netlists (`bench/frame.spice`).
 ## Results
 
 Each row is judged at every corner that the limits name. Figures from `signoff run
-signoff/menca.toml` and `signoff run signoff/menca_core.toml` of 2026-12-25 (signoff 1.6c), with the
+signoff/menca.toml` and `signoff run signoff/menca_core.toml` of 2026-12-25 (signoff 1.6c, the runs
+of `.ci/run` on a clean clone), with the
 core extracted from its layout (Magic, capacitance) and the bias generator and the bench's logic
 cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V,
 -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
@@ -53,7 +54,7 @@ cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold
 | settling_core (menca_core) | at most 0.2% | 0.00055% | 0.0013 to 0.0107% (slow_hot worst) | met |
 | coupling (menca_core, own row) | at most 1 fF | 0.12 fF from each output to its own virtual ground | same netlist at every corner | met |
 | offset | within +-2 mV, 3 sigma | -0.10 to +0.09 mV (30 mismatch samples) | typical only | met |
-| noise | at most 150 uVrms | 91.9 uVrms | 77.3 (slow_cold) to 112.9 (fast_hot); from `signoff sim ... noise` after its virtual-ground capacitance took the extracted wiring | met |
+| noise | at most 150 uVrms | 91.9 uVrms | 77.3 (slow_cold) to 112.9 (fast_hot) | met |
 | wakeup | at most 2 us | 1.1 us | 1.1 us at every corner | met |
 | pd_current | at most 2 uA | 0.022 uA | 0.002 to 0.82 uA (fast_hot) | met; the sequencer's share is not in it |
 | power | at most 400 uW | 266.7 uW | typical only | met; the sequencer's share is not in it |
@@ -111,7 +112,8 @@ core (total elapsed time for the transient decks, analysis time for the AC and s
 which print it through rusage; the OTA's DC bench prints none). signoff runs them in parallel on 8
 cores; the whole run took 17 min 50 s, the spec part 963 s and the fault 108 s. The extracted core
 makes every transient run three to four times slower than the schematic with estimated wire loads
-did. `signoff run signoff/menca_core.toml` took 2 min 10 s.
+did. `signoff run signoff/menca_core.toml` took 2 min 10 s, and the whole of `.ci/run` on a clean
+clone 21 min; that run gave every figure of the table above again, to the last digit.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|

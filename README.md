@@ -42,9 +42,8 @@ cells on their transistor netlists (`bench/frame.spice`).
 
 Each row is judged at every corner that the limits name. Figures from `signoff run
 signoff/menca.toml` and `signoff run signoff/menca_core.toml` of 2026-12-25 (signoff 1.6c, the runs
-of `.ci/run` on a clean clone), with the
-core extracted from its layout (Magic, capacitance) and the bias generator and the bench's logic
-cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V,
+of `.ci/run` on a clean clone), with the core extracted from its layout (Magic, capacitance) and
+the bias generator and the bench's logic cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V,
 -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | Typical | Other corners | Status |

@@ -1796,16 +1796,16 @@ both_via via2 $out_x -48.94 0.3 0.3
 both_hwire metal2 66.3 [expr {$out_x + 0.15}] -48.94 0.3
 both_vwire metal3 $out_x -48.94 $amp_top 0.3
 
-# amplifier under the banks, CMFB under the amplifier
-set cmfb_width 52.6
-set cmfb_height 30.6
-set cmfb_top -132.0
-set cmfb_x [expr {$axis - $cmfb_width / 2.0}]
-set cmfb_y [expr {$cmfb_top - $cmfb_height}]
+# amplifier under the banks, CMFB under the amplifier, their sizes read from the cells; the names
+# stay clear of the globals that draw_cmfb and draw_amp keep
+set amp_low [expr {$amp_top + [lindex [cell_bbox menca_amp] 1]}]
+lassign [cell_bbox menca_cmfb] cx1 cy1 cx2 cy2
+set cmfb_place_top -132.0
+set cmfb_x [expr {$axis - ($cx2 - $cx1) / 2.0}]
+set cmfb_y [expr {$cmfb_place_top - ($cy2 - $cy1)}]
 place_origin menca_amp xamp $axis $amp_top
 place_origin menca_cmfb xcmfb $cmfb_x $cmfb_y
-set amp_bottom [expr {$amp_top - 67.9}]
-vwire metal3 $axis $amp_bottom $cmfb_top 0.3
+vwire metal3 $axis $amp_low $cmfb_place_top 0.3
 
 # edge of the core, where every port ends
 set edge -179.0
@@ -1822,7 +1822,7 @@ both_hwire metal2 $outp_x [expr {$cmfb_x + 0.15}] $cmfb_out_y 0.3
 # amplifier bias, from its pins on both sides straight down, so that both halves see the same lines
 set amp_bias {vbt 31 vbp 32 vbn 33 vrefn 34 vrefp 35}
 foreach {net offset} $amp_bias {
-    both_vwire metal3 [expr {$axis - $offset}] [expr {$amp_bottom + 0.2}] $edge 0.3
+    both_vwire metal3 [expr {$axis - $offset}] [expr {$amp_low + 0.2}] $edge 0.3
 }
 
 # bank pins that go straight down: input, groups, vcm and phi1
@@ -1830,7 +1830,8 @@ set bank_columns {in sin0 sin1 sin2 sin3 vcm sri0 sri1 sri2 sri3 phi1}
 set column_x0 -11.15
 set index 0
 foreach net $bank_columns {
-    both_vwire metal3 [expr {$column_x0 + $index * 0.6}] -49.69 $edge 0.3
+    dict set column_of $net [expr {$column_x0 + $index * 0.6}]
+    both_vwire metal3 [dict get $column_of $net] -49.69 $edge 0.3
     incr index
 }
 
@@ -1845,11 +1846,6 @@ foreach {net pin_x track_y} $channel {
     both_hwire metal2 [expr {$column - 0.15}] [expr {$pin_x + 0.15}] $track_y 0.3
     both_via via2 $column $track_y 0.3 0.3
     both_vwire metal3 $column $track_y $edge 0.3
-    incr index
-}
-set index 0
-foreach net $bank_columns {
-    dict set column_of $net [expr {$column_x0 + $index * 0.6}]
     incr index
 }
 
@@ -1901,9 +1897,9 @@ both_vwire metal3 52.7 -49.69 -54.5 2.0
 vdd_strap 52.7 -54.5 2.0
 
 # amplifier
-both_vwire metal3 [expr {$axis - 63.5}] $amp_bottom -129.5 2.0
+both_vwire metal3 [expr {$axis - 63.5}] $amp_low -129.5 2.0
 vss_strap [expr {$axis - 63.5}] -129.5 2.0
-both_vwire metal3 [expr {$axis - 60.5}] $amp_bottom -132.0 2.0
+both_vwire metal3 [expr {$axis - 60.5}] $amp_low -132.0 2.0
 vdd_strap [expr {$axis - 60.5}] -132.0 2.0
 
 # CMFB

@@ -5,7 +5,7 @@
 xbias vdda vssa ibias bias_pd vbt vbn vbnc vbp vbpc vbcm vrefn vrefp menca_bias
 xcore vdda vssa inp inn outp outn vcm vbt vbn vbp vbcm vrefn vrefp
 + phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3 menca_core
-* bias lines run across the core
+* bias lines from the generator to the core, which is not drawn with it
 cw_vbt vbt vssa 15f
 cw_vbn vbn vssa 15f
 cw_vbp vbp vdda 15f

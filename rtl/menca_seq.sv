@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 // Wake-up sequencer and phase generator of MENCA. Power-down forces the sleep state at once; its
-// release is synchronised, then bias_pd falls, 25 cycles later cm_pre falls and 5 cycles later the
-// 25-cycle frame starts at its reset phase (cycle 13). The gain code passes a two-flop
-// synchroniser and is taken at cycle 13 only when it has held for two cycles, and every output
-// is a register so that no decode glitch reaches a switch.
+// release passes two flops, the second of which is bias_pd, then 25 cycles later cm_pre falls and
+// 5 cycles later the 25-cycle frame starts at its reset phase (cycle 13). The gain code passes a
+// two-flop synchroniser and is taken at cycle 13 only when it has held for two cycles, and every
+// output is a register so that no decode glitch reaches a switch.
 module menca_seq (
     input  logic       clk,
     input  logic       pd,
@@ -33,7 +33,7 @@ module menca_seq (
 
     state_t state;
     logic [4:0] count;
-    logic [1:0] release_sync;
+    logic release_meta;
     logic [1:0] gain_meta, gain_sync, gain_last;
     logic [1:0] code;
 
@@ -47,12 +47,14 @@ module menca_seq (
     // release and gain synchronisers
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            release_sync <= 2'b11;
+            release_meta <= 1'b1;
+            bias_pd <= 1'b1;
             gain_meta <= 2'd0;
             gain_sync <= 2'd0;
             gain_last <= 2'd0;
         end else begin
-            release_sync <= {release_sync[0], 1'b0};
+            release_meta <= 1'b0;
+            bias_pd <= release_meta;
             gain_meta <= gain;
             gain_sync <= gain_meta;
             gain_last <= gain_sync;
@@ -64,15 +66,14 @@ module menca_seq (
         if (pd) begin
             state <= SLEEP;
             count <= 5'd0;
-            bias_pd <= 1'b1;
             cm_pre <= 1'b1;
         end else begin
             case (state)
+                // bias_pd fell on the edge before, so the bias wait starts one cycle in
                 SLEEP:
-                    if (!release_sync[1]) begin
+                    if (!bias_pd) begin
                         state <= BIAS;
-                        count <= 5'd0;
-                        bias_pd <= 1'b0;
+                        count <= 5'd1;
                     end
                 BIAS:
                     if (count == BIAS_WAIT - 1) begin

@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots clean
+.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots model_spectrum model_linearity clean
 
 all: whole
 
@@ -62,6 +62,11 @@ plots: tg_sweep layout
 	$(PYTHON) doc/layout_plot.py build/layout/menca_core.gds doc/layout.png
 	$(PYTHON) doc/tg_sweep.py build/tg_sweep doc/tg_sweep.png
 	$(PYTHON) doc/datasheet_plots.py build/signoff/menca/spec doc
+
+# records on the model with its typical defaults, too long for CI
+model_spectrum model_linearity: model_%:
+	@mkdir -p build/model
+	set -o pipefail; $(PYTHON) bench/model.py $* build/model | tee build/model/$*.txt
 
 clean:
 	rm -rf build

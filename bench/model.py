@@ -24,7 +24,6 @@ BENCH = ROOT / "bench"
 SOURCES = [ROOT / "rtl/menca_seq.sv", ROOT / "model/menca_amp.sv", ROOT / "model/menca.sv"]
 
 SWING = 0.4               # V differential, 0.2 V a side
-SAMPLE_RATE = 2e6
 CM_SETTLED = 7            # time constants of the CM loop, 0.1%
 HD3_SAMPLES = 64
 HD3_CYCLES = 7
@@ -107,7 +106,7 @@ class Run:
         self.netlist_text = self.netlist.read_text(errors="replace")
         self.defined = defined_cells(self.netlist_text)
         self.params = header_params(self.header.read_text(errors="replace"))
-        self.code = int(float(environment.get("SIGNOFF_CODE", "3")))
+        self.code = int(float(environment["SIGNOFF_CODE"])) if "SIGNOFF_CODE" in environment else None
         self.times = {}
 
     def deck(self, name, body):
@@ -126,9 +125,9 @@ class Run:
         path = self.deck(name, after_op(lines, extra) if extra else lines)
         log = self.folder / f"{name}.log"
         text = timed(self.times, name, ["ngspice", "-b", path.name], self.folder, log)
-        errors = _SPICE_ERROR.findall(text)
-        if errors:
-            line = next(line for line in text.splitlines() if _SPICE_ERROR.search(line))
+        error = _SPICE_ERROR.search(text)
+        if error:
+            line = text[text.rfind("\n", 0, error.start()) + 1:].split("\n")[0]
             raise ModelError(f"ngspice {name}: {line.strip()}; see {log}")
         return measure.read_values(text)
 
@@ -160,6 +159,7 @@ OTA_OPERATING_POINT = [
     " + @n.xota.xmn3.nsg13_lv_nmos[cdd] + @n.xota.xmn3.nsg13_lv_nmos[cjd]",
     "print i_tail c_ota_input c_ota_output",
 ]
+
 
 def interpolate(points, level):
     """Linear interpolation in a list of (x, y) sorted by x; level must lie inside it."""
@@ -417,9 +417,13 @@ def transistor_gain(run):
 
 
 def bench_gain(run):
+    if run.code not in range(4):
+        raise ModelError("the gain bench needs a gain code 0 to 3 in SIGNOFF_CODE")
     parameters, figures = block_runs(run)
     lines = icarus(run.folder, BENCH / "model_gain_tb.sv", parameters, {"CODE": run.code}, run.times, "model_gain")
     held = held_samples(lines, 6)
+    if any(words[3] != "1" for words in lines if words[:1] == ["held"]):
+        raise ModelError("the model held a sample before ready")
     vid = float(next(words[1] for words in lines if words[:1] == ["vid"]))
     model = sign_gains(held[0:2], held[2:4], held[4:6], vid)
     transistor = transistor_gain(run)

@@ -10,26 +10,26 @@ module menca_amp #(
     // capacitors per side: C1 groups of 1, 1, 2 and 4 units, C2, wiring from each output to its own
     // virtual ground, and what else loads the virtual ground (OTA input, reset switch, wiring)
     parameter real C1_GROUP0 = 402.5e-15,
-    parameter real C1_GROUP1 = 402.5e-15,
-    parameter real C1_GROUP2 = 805.1e-15,
-    parameter real C1_GROUP3 = 1610.0e-15,
-    parameter real C2 = 402.7e-15,
-    parameter real C_COUPLE = 0.12e-15,
-    parameter real CP = 250.0e-15,
+    parameter real C1_GROUP1 = 402.3e-15,
+    parameter real C1_GROUP2 = 804.7e-15,
+    parameter real C1_GROUP3 = 1609.5e-15,
+    parameter real C2 = 402.5e-15,
+    parameter real C_COUPLE = 0.117e-15,
+    parameter real CP = 240.8e-15,
     // OTA: incremental DC gain at the centre and at each end of the 0.4 V differential swing
-    parameter real A0 = 2.2e4,
-    parameter real A_POS = 1.0e4,
-    parameter real A_NEG = 1.0e4,
-    parameter real VOS_OTA = 0.0,
-    parameter real GM = 1.086e-3,
-    parameter real I_TAIL = 109.3e-6,
+    parameter real A0 = 25171.0,
+    parameter real A_POS = 21800.0,
+    parameter real A_NEG = 21800.0,
+    parameter real VOS_OTA = 5.9e-12,
+    parameter real GM = 1.0855e-3,
+    parameter real I_TAIL = 109.32e-6,
     // load per side besides C2: output devices, CMFB, switches and wiring; the ADC while phi2 is high
-    parameter real C_OUT = 350.0e-15,
-    parameter real C_ADC = 1.0e-12,
+    parameter real C_OUT = 347.5e-15,
+    parameter real C_ADC = 1.0026e-12,
     // input-referred offset at 18 dB left by the reset switch's charge, which CDS does not remove
     parameter real VOS_RESIDUAL = 0.0,
-    parameter real T_BIAS = 400e-9,
-    parameter real T_CM = 190e-9,
+    parameter real T_BIAS = 382.7e-9,
+    parameter real T_CM = 187.9e-9,
     parameter real STEP = 0.5e-9
 ) (
     input  logic       bias_pd,

@@ -414,6 +414,27 @@ def test_model_hd3_known_answer(tmp_path):
     assert 2 * model.bin_amplitude(held, 7) == pytest.approx(0.8, rel=0.02)
 
 
+def test_gain_bench_needs_a_code(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text("")
+    run = model.Run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                     "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
+    with pytest.raises(model.ModelError, match="gain code"):
+        model.bench_gain(run)
+
+
+def test_spice_error_voids_a_block_run(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "deck.sp").write_text("* probe\nr1 1 0 1k\n")
+    run = model.Run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                     "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
+    text = "Doing analysis\nError: Transient op failed, timestep too small\ngm_input = nan\n"
+    monkeypatch.setattr(model, "timed", lambda *arguments: text)
+    with pytest.raises(model.ModelError, match="Transient op failed"):
+        run.spice("probe", tmp_path / "deck.sp")
+
+
 def test_main_without_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)

@@ -1,4 +1,4 @@
-* Bench stand-in for the sequencer's frame, and the ADC model
+* Bench rigs: the frame from bench sources or from the routed sequencer, and the ADC model
 
 * phases through the kit's logic and buffers, from raw bench edges
 .subckt bench_phases vdd vss r_phi1 r_phi1a r_phi2 r_sample r_cm_pre r_pd en0 en1 en2 en3
@@ -67,6 +67,40 @@ xdut vdda vssa inp inn outp outn vcm ibias bias_pd phi1 phi1a phi2 cm_pre sin0 s
 xadcp outp heldp r_sample 0 bench_adc
 xadcn outn heldn r_sample 0 bench_adc
 .ends bench_rig
+
+* the rig with the routed sequencer on vddd: clk, pd and gain through 100 ohm, vddd through 1 ohm
+.subckt bench_rig_seq vsup vsupd vbsrc inp_src inn_src clk_src pd_src gain0_src gain1_src
++ outp outn heldp heldn params: trel=100n
+rsup vsup vdda 1
+rgnd vssa 0 1
+rsupd vsupd vddd 1
+rgndd vssd 0 1
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 100
+iib vbsrc ibias PULSE(0 10u {trel} 200p 200p 1 2)
+rinp inp_src inp 500
+rinn inn_src inn 500
+rclk clk_src clk 100
+rpd pd_src pd 100
+rgain0 gain0_src gain0 100
+rgain1 gain1_src gain1 100
+xseq vddd vssd clk pd gain0 gain1 bias_pd cm_pre phi1 phi1a phi2 sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
++ sample ready menca_seq
+xdut vdda vssa inp inn outp outn vcm ibias bias_pd phi1 phi1a phi2 cm_pre sin0 sin1 sin2 sin3 sri0 sri1 sri2 sri3
++ menca_analog
+* the ADC's own input slows sample's edge to about 1 ns, as the raw edge of bench_rig
+bsample sample_src 0 v=v(sample)
+rsample sample_src adc_ctl 1k
+csample adc_ctl 0 1p
+xadcp outp heldp adc_ctl 0 bench_adc
+xadcn outn heldn adc_ctl 0 bench_adc
+.ends bench_rig_seq
+
+* clk stopped until the release, its first rising edge 20 ns after it, as bench_frame assumes
+.subckt bench_clock clk_src pd_src params: trel=100n
+vclk clk_src 0 PULSE(0 {vdd} {trel+20n} 200p 200p {10n-200p} 20n)
+vpd pd_src 0 PWL(0 {vdd} {trel} {vdd} {trel+200p} 0)
+.ends bench_clock
 
 * ADC input: a 200 ohm switch closed while sample is high, onto 1 pF. With ngspice's sw model, or
 * with 200 ps edges on its control, runs of more than four frames stopped at a frame start on a

@@ -321,13 +321,20 @@ def bench_wake(folder, values):
 
 
 def bench_pd(folder, values):
-    (current,) = need(values, "idd_avg")
-    return {"idd_ua": 1e6 * abs(current)}
+    analog, digital = need(values, "idd_avg", "idd_digital_avg")
+    return {
+        "idd_ua": 1e6 * (abs(analog) + abs(digital)),
+        "idd_analog_ua": 1e6 * abs(analog),
+        "idd_digital_ua": 1e6 * abs(digital),
+    }
 
 
 def bench_power(folder, values):
-    supply, ibias_power = need(values, "p_supply", "p_ibias")
-    return {"p_uw": 1e6 * (abs(supply) + abs(ibias_power))}
+    supply, digital, ibias_power = need(values, "p_supply", "p_digital", "p_ibias")
+    return {
+        "p_uw": 1e6 * (abs(supply) + abs(digital) + abs(ibias_power)),
+        "p_digital_uw": 1e6 * abs(digital),
+    }
 
 
 def bench_noise(folder, values):

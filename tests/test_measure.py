@@ -186,16 +186,30 @@ def test_ready_time_unsettled_run_fails():
 
 # power
 
-def test_pd_current_is_a_magnitude(tmp_path, capsys):
-    folder = write_log(tmp_path, "idd_avg = -1.25e-06\n")
+def test_pd_current_adds_the_sequencer_share(tmp_path, capsys):
+    folder = write_log(tmp_path, "idd_avg = -1.25e-06\nidd_digital_avg = -3.0e-07\n")
     code, values, _ = run("pd", folder, capsys)
-    assert code == 0 and values["idd_ua"] == pytest.approx(1.25)
+    assert code == 0 and values["idd_ua"] == pytest.approx(1.55)
+    assert values["idd_digital_ua"] == pytest.approx(0.3)
 
 
-def test_power_adds_ibias(tmp_path, capsys):
-    folder = write_log(tmp_path, "p_supply = -2.0e-04\np_ibias = 5.0e-06\n")
+def test_pd_current_without_the_sequencer_share_fails(tmp_path, capsys):
+    folder = write_log(tmp_path, "idd_avg = -1.25e-06\n")
+    code, _, _ = run("pd", folder, capsys)
+    assert code != 0
+
+
+def test_power_adds_ibias_and_vddd(tmp_path, capsys):
+    folder = write_log(tmp_path, "p_supply = -2.0e-04\np_digital = -4.0e-05\np_ibias = 5.0e-06\n")
     code, values, _ = run("power", folder, capsys)
-    assert code == 0 and values["p_uw"] == pytest.approx(205.0)
+    assert code == 0 and values["p_uw"] == pytest.approx(245.0)
+    assert values["p_digital_uw"] == pytest.approx(40.0)
+
+
+def test_power_without_vddd_fails(tmp_path, capsys):
+    folder = write_log(tmp_path, "p_supply = -2.0e-04\np_ibias = 5.0e-06\n")
+    code, _, _ = run("power", folder, capsys)
+    assert code != 0
 
 
 # noise

@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots clean
+.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots clean seq
 
 all: whole
 
@@ -43,6 +43,17 @@ build/layout/menca_core.gds: $(wildcard layout/*.tcl)
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/menca_core.gds --top menca_core
 
+# the sequencer through the stock OpenROAD flow, then its routed cells as a SPICE subcircuit
+SEQ_ROUTED := build/flow/results/ihp-sg13g2/menca_seq/base/6_final.odb
+seq: build/netlist/menca_seq.spice
+
+$(SEQ_ROUTED): rtl/menca_seq.sv flow/run.sh flow/config.mk $(wildcard flow/*.sdc flow/*.tcl)
+	flow/run.sh build/flow
+	@test -s $@ || { echo "the flow left no $@"; exit 1; }
+
+build/netlist/menca_seq.spice: $(SEQ_ROUTED) flow/netlist.py
+	$(PYTHON) flow/netlist.py $< $@
+
 whole: netlists layout
 	signoff sim signoff/menca.toml whole --corner typical
 
@@ -52,7 +63,7 @@ unit:
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists unit rules signoff
+test: netlists seq unit rules signoff
 
 tg_sweep: netlists
 	mkdir -p build/tg_sweep && cd build/tg_sweep && cp ../../bench/tg_sweep.sp . && ngspice -b tg_sweep.sp

@@ -17,6 +17,8 @@ PORTS = ("vddd vssd clk pd gain0 gain1 bias_pd cm_pre phi1 phi1a phi2 "
 SUPPLIES = {"VDD": "vddd", "VSS": "vssd"}
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+OUTPUTS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO", "GCLK"}
+
 # characters that yosys write_spice turns into '_' in a net name
 _SPICE_ESCAPES = "$\\[]()<>="
 
@@ -74,6 +76,24 @@ def verilog_instances(text):
     if not found:
         raise NetlistError("the Verilog netlist holds no sg13g2 instance")
     return found
+
+
+def tie_open_outputs(text, cells):
+    """Give an output that the flow left open (a clock-tree load cell has none) a net of its own,
+    so that it floats in SPICE as it does on silicon; an open input stays an error."""
+    def tie(match):
+        cell, name, body = match[1], match[2], match[3]
+        if cell not in cells:
+            return match[0]
+        wired = set(re.findall(r"\.(\w+)\s*\(", body))
+        open_outputs = [pin for pin in cells[cell][0] if pin in OUTPUTS and pin not in wired]
+        if not open_outputs:
+            return match[0]
+        base = name.lstrip("\\").translate({ord(char): "_" for char in _SPICE_ESCAPES})
+        extra = "".join(f",\n    .{pin}({base}_open_{pin.lower()})" for pin in open_outputs)
+        return f"{cell} {name} ({body.rstrip()}{extra});"
+    pattern = re.compile(r"(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.S)
+    return pattern.sub(tie, text)
 
 
 def spice_net(net):
@@ -199,7 +219,7 @@ def build(odb, out, pdk_root):
         run(["openroad", "-no_init", "-exit", "write.tcl"], scratch)
         routed = (scratch / "routed.v").read_text()
 
-    subckt, instances, transistors, dropped = convert(routed, cells)
+    subckt, instances, transistors, dropped = convert(tie_open_outputs(routed, cells), cells)
     header = (f"* menca_seq as routed: {instances} cells of sg13g2_stdcell, {transistors} transistors\n"
               f"* {dropped} fill cells left out, since they hold no device\n")
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -131,3 +131,16 @@ def _write_spice(routed, cells):
                         "hierarchy -top menca_seq; write_spice -pos vddd -neg vssd routed.sp"],
                        cwd=scratch, check=True)
         return (scratch / "routed.sp").read_text()
+
+
+def test_open_clock_load_output_gets_its_own_net(cells):
+    text = " sg13g2_inv_1 clkload0 (.VDD(VDD),\n    .VSS(VSS),\n    .A(clknet_leaf));\n"
+    tied = netlist.tie_open_outputs(text, cells)
+    (cell, pins), = netlist.verilog_instances(tied)
+    assert cell == "sg13g2_inv_1"
+    assert pins == {"VDD": "VDD", "VSS": "VSS", "A": "clknet_leaf", "Y": "clkload0_open_y"}
+
+
+def test_open_input_is_not_tied(cells):
+    text = " sg13g2_inv_1 _7_ (.VDD(VDD),\n    .VSS(VSS),\n    .Y(net3));\n"
+    assert netlist.tie_open_outputs(text, cells) == text

@@ -55,4 +55,40 @@ xrig vsup vbsrc inp_src inn_src en0 en1 en2 en3 r_phi1 r_phi1a r_phi2 r_sample r
 .meas tran late1 find par('v(heldp)-v(heldn)') at={t2+2000n}
 .meas tran early2 find par('v(heldp)-v(heldn)') at={t3+220n}
 .meas tran late2 find par('v(heldp)-v(heldn)') at={t3+2000n}
+
+* the stretched positive phase for the datasheet's settling curve
+.meas tran trace1 find par('v(heldp)-v(heldn)') at={t2+10n}
+.meas tran trace2 find par('v(heldp)-v(heldn)') at={t2+20n}
+.meas tran trace3 find par('v(heldp)-v(heldn)') at={t2+30n}
+.meas tran trace4 find par('v(heldp)-v(heldn)') at={t2+40n}
+.meas tran trace5 find par('v(heldp)-v(heldn)') at={t2+60n}
+.meas tran trace6 find par('v(heldp)-v(heldn)') at={t2+80n}
+.meas tran trace7 find par('v(heldp)-v(heldn)') at={t2+100n}
+.meas tran trace8 find par('v(heldp)-v(heldn)') at={t2+120n}
+.meas tran trace9 find par('v(heldp)-v(heldn)') at={t2+140n}
+.meas tran trace10 find par('v(heldp)-v(heldn)') at={t2+160n}
+.meas tran trace11 find par('v(heldp)-v(heldn)') at={t2+180n}
+.meas tran trace12 find par('v(heldp)-v(heldn)') at={t2+200n}
+.meas tran trace13 find par('v(heldp)-v(heldn)') at={t2+220n}
+.meas tran trace14 find par('v(heldp)-v(heldn)') at={t2+300n}
+.meas tran trace15 find par('v(heldp)-v(heldn)') at={t2+500n}
+.meas tran trace16 find par('v(heldp)-v(heldn)') at={t2+1000n}
+.meas tran trace17 find par('v(heldp)-v(heldn)') at={t2+2000n}
+.meas tran t_trace1 param='10n'
+.meas tran t_trace2 param='20n'
+.meas tran t_trace3 param='30n'
+.meas tran t_trace4 param='40n'
+.meas tran t_trace5 param='60n'
+.meas tran t_trace6 param='80n'
+.meas tran t_trace7 param='100n'
+.meas tran t_trace8 param='120n'
+.meas tran t_trace9 param='140n'
+.meas tran t_trace10 param='160n'
+.meas tran t_trace11 param='180n'
+.meas tran t_trace12 param='200n'
+.meas tran t_trace13 param='220n'
+.meas tran t_trace14 param='300n'
+.meas tran t_trace15 param='500n'
+.meas tran t_trace16 param='1000n'
+.meas tran t_trace17 param='2000n'
 .end

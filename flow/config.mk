@@ -22,9 +22,16 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
-# the Liberty fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The sequencer is powered in power-down and its leakage counts against the power-down current
+# (each sg13g2_buf_4 leaks about 17 nA at ff, 85 C, a buf_1 about 5.5 nA), so ports are not
+# buffered and the clock tree is built of buf_1 with no dummy loads. The Liberty fanout limit of
+# 8 binds the clock tree too. CTS_ARGS replaces the flow's own arguments, so all are given here.
+export DONT_BUFFER_PORTS = 1
+export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 8 -sink_clustering_max_diameter 100 \
+	-distance_between_buffers 100 -buf_list sg13g2_buf_1 -dont_use_dummy_load -repair_clock_nets
+
+# area mapping: fewer cells leak less, and 3 ns of setup slack is left at the slow corner
+export ABC_AREA = 1
 
 # timing repair after the tree, with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1

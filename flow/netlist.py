@@ -130,6 +130,11 @@ def wrap(body, empty=(), name="menca_seq"):
         words = line.split()
         if not words or line.startswith("*"):
             continue
+        # two ports on one net (phi2 and sin0, as group 0 is always enabled) come out as a
+        # 0 V source between them
+        if words[0][0] in "vV" and len(words) == 5 and words[3:] == ["DC", "0"]:
+            lines.append(" ".join([words[0], rename(words[1]), rename(words[2]), "DC 0"]))
+            continue
         if words[0][0] not in "xX":
             raise NetlistError(f"write_spice wrote an unexpected line: {line}")
         if words[-1] in empty:
@@ -171,6 +176,7 @@ def check(subckt, verilog, cells):
         if nets[order.index("VDD")] != "vddd" or nets[order.index("VSS")] != "vssd":
             raise NetlistError(f"a {cell} is not on vddd and vssd")
     nets = {net for _, names in placed for net in names}
+    nets |= {word for line in body if line[0] in "vV" for word in line.split()[1:3]}
     unused = [port for port in PORTS if port not in nets]
     if unused:
         raise NetlistError(f"ports with no instance on them: {', '.join(unused)}")

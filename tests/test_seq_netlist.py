@@ -144,3 +144,14 @@ def test_open_clock_load_output_gets_its_own_net(cells):
 def test_open_input_is_not_tied(cells):
     text = " sg13g2_inv_1 _7_ (.VDD(VDD),\n    .VSS(VSS),\n    .Y(net3));\n"
     assert netlist.tie_open_outputs(text, cells) == text
+
+
+def test_ports_on_one_net_become_a_zero_volt_source():
+    body = "X1 phi2 clk d pd VDD VSS sg13g2_dfrbpq_1\nV0 phi2 sin.0 DC 0\n"
+    subckt = netlist.wrap(body)
+    assert "V0 phi2 sin0 DC 0" in subckt.splitlines()
+
+
+def test_other_sources_are_refused():
+    with pytest.raises(netlist.NetlistError, match="unexpected"):
+        netlist.wrap("V0 phi2 sin.0 DC 1.2\n")

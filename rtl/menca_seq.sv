@@ -31,7 +31,8 @@ module menca_seq (
         RUN
     } state_t;
 
-    state_t state;
+    // kept as two bits: a one-hot recoding adds a register, which leaks in power-down
+    (* fsm_encoding = "none" *) state_t state;
     logic [4:0] count;
     logic release_meta;
     logic [1:0] gain_meta, gain_sync, gain_last;

@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots model_spectrum model_linearity seq clean
+.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots model_spectrum model_linearity seq seq_check clean
 
 all: whole
 
@@ -78,6 +78,12 @@ plots: tg_sweep layout
 model_spectrum model_linearity: model_%:
 	@mkdir -p build/model
 	set -o pipefail; $(PYTHON) bench/model.py $* build/model | tee build/model/$*.txt
+
+# the whole circuit and its wake-up with the routed sequencer on its transistors, at every corner;
+# each run takes 40 to 90 minutes of one core, so this is not part of CI
+seq_check: netlists layout seq
+	signoff sim bench/seq_check.toml whole_seq -j 4
+	signoff sim bench/seq_check.toml wake_seq -j 4
 
 clean:
 	rm -rf build

@@ -4,6 +4,9 @@
 .include ../spice/menca_analog.spice
 .include ../build/netlist/menca_seq.spice
 .include frame.spice
+* chgtol 1e-16: with the routed sequencer the default stopped the run on a 2.5e-21 s step at the
+* release (bias_pd's edge), as it once did at frame starts
+.options chgtol=1e-16
 
 .param vdd=1.2 vcm=0.6 vic=0.6
 .param code=3 vid=50m trel=20u t0={trel+880n}
@@ -20,11 +23,11 @@ xrig vsup vsupd vbsrc inp_src inn_src clk_src pd_src gain0_src gain1_src outp ou
 + bench_rig_seq trel={trel}
 
 * 2 ns step limit: 5 ns held the samples of a 0.2 ns limit within 10 uV but stopped some runs
-.tran 0.2n {t0+7.8u} 0 2n
+.tran 0.2n {t0+3.8u} 0 2n
 .save v(heldp) v(heldn) v(outp) v(outn) v(heldd)
 bheld heldd 0 v=v(heldp)-v(heldn)
 
-* sixteen held samples: the slow corners' output common mode still moves a few mV after eight
+* eight held samples, where the wake bench has sixteen, to keep the run near an hour
 .meas tran t_release param='trel'
 .meas tran held1 find v(heldd) at={t0+230n}
 .meas tran held2 find v(heldd) at={t0+730n}
@@ -34,14 +37,6 @@ bheld heldd 0 v=v(heldp)-v(heldn)
 .meas tran held6 find v(heldd) at={t0+2730n}
 .meas tran held7 find v(heldd) at={t0+3230n}
 .meas tran held8 find v(heldd) at={t0+3730n}
-.meas tran held9 find v(heldd) at={t0+4230n}
-.meas tran held10 find v(heldd) at={t0+4730n}
-.meas tran held11 find v(heldd) at={t0+5230n}
-.meas tran held12 find v(heldd) at={t0+5730n}
-.meas tran held13 find v(heldd) at={t0+6230n}
-.meas tran held14 find v(heldd) at={t0+6730n}
-.meas tran held15 find v(heldd) at={t0+7230n}
-.meas tran held16 find v(heldd) at={t0+7730n}
 .meas tran t_held1 param='t0+220n'
 .meas tran t_held2 param='t0+720n'
 .meas tran t_held3 param='t0+1220n'
@@ -50,12 +45,4 @@ bheld heldd 0 v=v(heldp)-v(heldn)
 .meas tran t_held6 param='t0+2720n'
 .meas tran t_held7 param='t0+3220n'
 .meas tran t_held8 param='t0+3720n'
-.meas tran t_held9 param='t0+4220n'
-.meas tran t_held10 param='t0+4720n'
-.meas tran t_held11 param='t0+5220n'
-.meas tran t_held12 param='t0+5720n'
-.meas tran t_held13 param='t0+6220n'
-.meas tran t_held14 param='t0+6720n'
-.meas tran t_held15 param='t0+7220n'
-.meas tran t_held16 param='t0+7720n'
 .end

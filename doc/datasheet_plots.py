@@ -4,6 +4,8 @@
 gain_error.png: gain error against the gain code at each corner (values.csv of the run).
 wake.png: the held samples after the release, less the settled value that bench/measure.py takes,
 at each corner (the .meas lines heldN and t_heldN of each wake run.log).
+settling.png: the ADC node through the stretched positive amplification phase of the settle bench,
+against its value at 2 us, at each corner (the .meas lines traceN and t_traceN of each run.log).
 """
 import argparse
 import csv
@@ -59,6 +61,19 @@ def wake_samples(spec, corner):
     return times, held, settled
 
 
+def settle_trace(spec, corner):
+    """Times into the phase (ns) and errors against the 2 us value (% of 0.4 V) of one settle run."""
+    values = measure.read_values((spec / 'settle' / corner / 'run.log').read_text())
+    try:
+        times = [t * 1e9 for t in measure.series(values, 't_trace')]
+        trace = measure.series(values, 'trace')
+    except measure.MeasureError as error:
+        sys.exit(f'datasheet_plots: settle at {corner}: {error}')
+    if len(times) != len(trace) or times[-1] != max(times):
+        sys.exit(f'datasheet_plots: settle at {corner}: the trace does not end at its last time')
+    return times, [100 * abs(value - trace[-1]) / 0.4 for value in trace]
+
+
 def finish(figure, axis, path):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
@@ -94,6 +109,17 @@ def main():
     axis.set_ylabel('held sample - settled (mV)')
     axis.set_title('Wake-up from a 20 us sleep, code 3, extracted core')
     finish(figure, axis, output / 'wake.png')
+
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=72)
+    for corner in CORNERS:
+        times, errors = settle_trace(spec, corner)
+        axis.semilogy(times[:-1], [max(error, 1e-4) for error in errors[:-1]], 'o-', label=corner)
+    axis.axhline(limit_max('settling'), color='red', linestyle='--', label='limit at 220 ns')
+    axis.axvline(220, color='grey', linestyle=':')
+    axis.set_xlabel('time into the amplification phase (ns)')
+    axis.set_ylabel('|error| (% of 0.4 V)')
+    axis.set_title('Settling of a 0.8 Vppd step at 18 dB, extracted core')
+    finish(figure, axis, output / 'settling.png')
     return 0
 
 

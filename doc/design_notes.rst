@@ -369,6 +369,77 @@ each 2.8 us gain run (35 to 42 s). The power-down bench, which has no edges, run
 The AC and start-up decks print ngspice's analysis time (rusage), the transient decks its total
 elapsed time; the README's bench-time table takes both from the run logs.
 
+Sequencer
+---------
+
+menca_seq (``rtl/menca_seq.sv``) is a 5-bit cycle counter with a small state machine around it. The
+release of pd passes one flop and then bias_pd, which is the second synchroniser flop, so bias_pd
+falls on the second clock edge and the first sample is held on edge 55. The bias wait (25 cycles) and
+the CM wait (5 cycles) run on the same counter, which then enters the frame at cycle 13. Every output
+is a register, and sin and sri are registered from the next cycle's phase and the loaded code, so no
+decode glitch reaches a switch. Group 0 is enabled at every code, so synthesis merges sin0 with phi2
+and sri0 with phi1, and the netlist joins those ports with a 0 V source.
+
+The gain bits pass two flops each and a third register holds the previous value. The code is loaded
+at the edge that starts cycle 13 only when the last two synchronised values agree, and all through
+the wake wait, so the first frame starts with the latest stable code. The self-checking bench
+(``bench/seq_bench.sv``) expects each code change on exactly the fourth rising edge after its last
+bit moves. Icarus has no metastability, so a sequencer with one synchroniser flop missing passed an
+old-or-new check and was only caught by that exact latency.
+
+The stock OpenROAD flow (``flow/run.sh``, about 100 s) runs with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty and a 5% derate. pd and gain are asynchronous, so the SDC takes them as false
+paths. seq_flow reads 0 route violations, 3.15 ns of setup slack (slow) and 0.11 ns of hold slack
+(fast), and no decap cell among 143 placed cells and 1372 fill cells. ``flow/netlist.py`` writes the
+routed cells as a subcircuit on vddd and vssd (1442 transistors) and checks every instance's pins
+against the kit's own pin order.
+
+Power-down leakage
+~~~~~~~~~~~~~~~~~~
+
+The sequencer stays powered in power-down, and at ff, 85 C its leakage was the largest part of the
+power-down current. Each sg13g2_dfrbpq_1 leaks 19.5 nA there, a buf_1 5.5 nA and a buf_4 17 nA
+(one cell of each on its own, ff, 1.32 V, 85 C). The first routed netlist, with the flow's port
+buffers and a buf_4 clock tree with dummy loads, drew 1.39 uA from vddd and took pd_current to 2.21
+uA. We removed the port buffers, built the clock tree of buf_1 without dummy loads, mapped for area
+and kept the state machine at two bits, which brought vddd to 1.09 uA and pd_current to 1.91 uA
+(pd bench at fast_hot, schematic bias, extracted core). The sequencer's budget share of 0.6 uA is
+still missed, because 30 registers alone leak 0.59 uA; the row holds with 4.6% to spare.
+
+Simulation time with the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed sequencer on its transistors makes the whole circuit about sixteen times slower to
+simulate. Its flip-flops switch on every clock edge, so the step shrinks 100 times a microsecond,
+and every PSP device is evaluated at every step. A 1.27 us slice from the release (release, wake
+and one frame) took 780 s with a synthesised sequencer of 1300 transistors, against about 38 s a
+microsecond for the analog part with the bench frame. The sequencer alone took 315 s a
+microsecond (8917 Newton iterations for 1726 accepted steps in 0.4 us, 16.5 ms an iteration). With
+the sequencer in every transient bench, the 246 us of simulated time in a CI run (faults left out)
+would need more than 40 hours of one core. We tried three ways to speed it up:
+
+1. reltol 1e-3 (3 times fewer steps on the sequencer alone): the whole circuit stopped on a
+   timestep too small at 490 ns.
+2. trtol 50 (2.2 times faster on the sequencer alone): the power bench stopped on a timestep too
+   small at 2.01 us after 10 minutes.
+3. Trapezoidal integration gave 1.6 times on the sequencer alone, and ngspice's bypass option
+   changed nothing, because the OSDI devices are evaluated at every iteration. Even the best of
+   these leaves about 20 hours.
+
+So CI runs the routed sequencer in the two benches where its own current is the figure: pd at
+every corner and power at typical. The other transient benches keep the bench frame through the
+kit's cells, which follows the sequencer's edges with its first clock edge 20 ns after the release.
+``make seq_check`` runs the whole circuit and its wake-up with the routed sequencer at every corner,
+which takes about an hour and a half on 8 cores. Its results are below, and the item stands in
+signoff/pending.
+
+@@SEQCHECK@@
+
+Model
+-----
+
+@@MODEL@@
+
 Failures met
 ------------
 

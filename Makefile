@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots clean seq
+.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots clean seq seq_spice
 
 all: whole
 
@@ -53,6 +53,12 @@ $(SEQ_ROUTED): rtl/menca_seq.sv flow/run.sh flow/config.mk $(wildcard flow/*.sdc
 
 build/netlist/menca_seq.spice: $(SEQ_ROUTED) flow/netlist.py
 	$(PYTHON) flow/netlist.py $< $@
+
+# the gate netlist alone on transistors (about 12 minutes on one core), outside CI
+seq_spice: seq
+	mkdir -p build/seq_spice && cd build/seq_spice && cp ../../bench/seq_spice.sp . \
+		&& cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && ngspice -b seq_spice.sp > run.log
+	@grep -E '^[a-z_]+ = ' build/seq_spice/run.log
 
 whole: netlists layout
 	signoff sim signoff/menca.toml whole --corner typical

@@ -10,7 +10,7 @@ pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 
 * ngspice cannot switch .lib sections from .control, so each process has its own wrapper around
 * the cells and the sequencer. Only one bench is instantiated at a time, because every transistor
-* of the other would be evaluated at each step too; the second is loaded by alterparam and mc_source.
+* of the other would be evaluated at each step too. The second is loaded by alterparam and mc_source.
 .subckt seq_tt vddd vssd clk pd gain0 gain1 bias_pd cm_pre sample ready
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

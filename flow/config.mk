@@ -23,7 +23,7 @@ export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
 # The Liberty fanout limit of 8 binds the clock tree too. Its leaves drive four flip-flops each,
-# so the smallest buffer serves, and the tree costs 10 uW less than with the stock sg13g2_buf_4.
+# so the smallest buffer serves. It saved 10 uW at typical against the stock sg13g2_buf_4 (seq_spice).
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_1

@@ -58,7 +58,7 @@ build/netlist/menca_seq.spice: $(SEQ_ROUTED) flow/netlist.py
 seq_spice: seq
 	mkdir -p build/seq_spice && cd build/seq_spice && cp ../../bench/seq_spice.sp . \
 		&& cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && ngspice -b seq_spice.sp > run.log
-	@grep -E '^[a-z_]+ = ' build/seq_spice/run.log
+	@grep -E '^[a-z0-9_]+ = ' build/seq_spice/run.log
 
 whole: netlists layout
 	signoff sim signoff/menca.toml whole --corner typical

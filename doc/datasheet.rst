@@ -5,11 +5,26 @@ MENCA is a fully differential switched-capacitor programmable-gain amplifier wit
 sampling for IHP SG13G2, placed between the mixer and the 2 MS/s baseband ADC of a duty-cycled
 receiver. Its gain is 0, 6, 12 or 18 dB, set by the number of C1 units that sample the input, and
 each sample is held by the ADC at the end of a 220 ns amplification phase. The OTA's offset and
-flicker noise are stored in the reset phase and cancel in the amplification phase.
+flicker noise are stored in the reset phase and cancel in the amplification phase. A small
+sequencer makes every phase from a 50 MHz clock and wakes the amplifier from power-down, with the
+first valid sample 1.1 us after the release.
 
-This issue of the datasheet covers the analog part (menca_analog), with the core extracted from its
-layout and the bias generator as a schematic. The sequencer is not built yet, so its pins are the
-phases themselves, driven in every bench through the kit's logic cells.
+Block diagram
+-------------
+
+::
+
+                 +------------------------------ menca_analog -------------------------------+
+   inp, inn ---->| sin/sri switches --> C1 array (1,1,2,4 units) --> OTA with boosted   ----->|--> outp, outn
+                 |                       C2 and reset switches <--    cascodes, SC CMFB     |    (to the ADC)
+   vcm --------->| reference of the array, the resets and the CMFB                          |
+   ibias ------->| menca_bias: vbt, vbn, vbp, vbcm, vrefn, vrefp                            |
+                 +----------------------------------------------------------------------------+
+                        ^ phi1, phi1a, phi2, sin0-3, sri0-3, cm_pre, bias_pd
+                 +------+------ menca_seq (vddd) ------+
+   clk, pd ----->| release synchroniser, wake counter, |----> sample, ready
+   gain[1:0] --->| 25-cycle frame, gain synchroniser   |
+                 +-------------------------------------+
 
 Pins
 ----
@@ -22,7 +37,10 @@ Pins
      - Function
    * - vdda, vssa
      - supply
-     - 1.08 to 1.32 V
+     - analog supply, 1.08 to 1.32 V
+   * - vddd, vssd
+     - supply
+     - sequencer supply, the same voltage, joined to vdda and vssa outside
    * - inp, inn
      - in
      - mixer output, common mode vcm +- 50 mV
@@ -35,101 +53,68 @@ Pins
    * - ibias
      - in
      - 10 uA into the pin, stopped in power-down
-   * - bias_pd
+   * - clk
      - in
-     - bias power-down, active high
-   * - cm_pre
+     - 50 MHz, may stop in power-down
+   * - pd
      - in
-     - CMFB precharge, high in power-down and for 25 cycles after bias_pd falls
-   * - phi1, phi1a, phi2
+     - power-down, active high, asynchronous
+   * - gain[1:0]
      - in
-     - reset, reset of the OTA inputs (opens first), amplification
-   * - sin0 to sin3, sri0 to sri3
-     - in
-     - input and reference switches of the C1 groups of 1, 1, 2 and 4 units
+     - gain code 0 to 3 (0, 6, 12, 18 dB), asynchronous
+   * - sample
+     - out
+     - high for the 220 ns amplification phase; the ADC holds on its falling edge
+   * - ready
+     - out
+     - rises with sample at the first valid amplification phase after a release
 
-Frame
------
+Normal operation
+----------------
 
-A frame is 25 cycles of the 50 MHz clock (500 ns). sample is high in cycles 0 to 10, phi2 and sin in
-0 to 11, phi1 and sri in 13 to 23 and phi1a in 13 to 22, so the ADC holds while feedback is still
-closed and phi1a opens before the bottom plates move. A group that the code leaves out keeps sri
-high, so its bottom plate stays at vcm in both phases.
-After power-down, bias_pd falls two cycles after the release, cm_pre 25 cycles later, and the first
-frame starts at cycle 13, so the first sample is held 1.1 us after the release.
-
-Performance
------------
-
-Figures from ``signoff run signoff/menca.toml`` and ``signoff run signoff/menca_core.toml`` of
-2026-12-25, on the core extracted from its layout (Magic, capacitance) with the bias generator as a
-schematic. The worst corner is the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss,
-1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+A frame is 25 cycles of clk (500 ns). Each row below is a register of the sequencer, so every edge
+comes from a flip-flop on a rising clock edge.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - Typical
-     - Worst corner
-     - Limit
-   * - Gain error against C1/C2, magnitude
-     - 0 to 18 dB, both signs
-     - 0.11%
-     - 0.16% (slow_hot, 18 dB)
-     - 1.5%
-   * - Settling error at the ADC's hold
-     - 18 dB, full-scale step
-     - 0.0005%
-     - 0.011% (slow_hot)
-     - 0.2%
-   * - Output to own virtual ground coupling
-     - extracted
-     - 0.12 fF
-     - same at every corner
-     - 1 fF (design budget)
-   * - Input-referred offset, 3 sigma
-     - 30 mismatch samples
-     - -0.10 / +0.09 mV
-     - typical only
-     - +-2 mV
-   * - Input-referred noise per sample
-     - 18 dB, with the sampled kT/C (estimate)
-     - 92 uVrms
-     - 113 uVrms (fast_hot)
-     - 150 uVrms
-   * - Wake-up to 0.5% of full scale
-     - from the DC state of the sleep
-     - 1.1 us
-     - 1.1 us
-     - 2 us
-   * - Supply current in power-down
-     - ibias and phases stopped
-     - 0.022 uA
-     - 0.82 uA (fast_hot)
-     - 2 uA
-   * - Power
-     - 2 MS/s, ibias included
-     - 267 uW
-     - typical only
-     - 400 uW
-   * - Phase margin, differential / common mode
-     - reset and amplification loops
-     - 70.6 / 90.1 deg
-     - 63.8 deg (fast_hot) / 89.9 deg (slow_hot)
-     - 60 / 45 deg
-   * - Bias start-up, every branch to 5%
-     - from bias_pd falling
-     - 384 ns
-     - 438 ns (fast_hot)
-     - 500 ns
+   * - Output
+     - High in cycles
+     - Length
+   * - sample
+     - 0 to 10
+     - 220 ns
+   * - phi2, sin of the enabled groups
+     - 0 to 11
+     - 240 ns
+   * - phi1, sri
+     - 13 to 23
+     - 220 ns
+   * - phi1a
+     - 13 to 22
+     - 200 ns
 
-The power-down current and the power leave out the sequencer, which is not built yet.
+The ADC holds on the falling edge of sample while C2 still closes the loop, and phi1a opens 20 ns
+before phi1 so that only the virtual-ground reset's charge is sampled. A group that the code leaves
+out keeps its sri high, so its plate stays at vcm in both phases and the feedback factor is the
+same at every code.
 
-.. image:: gain_error.png
+Gain codes. Code g enables groups 0001, 0011, 0111 or 1111 (1, 2, 4 or 8 units against one unit
+of C2). Each gain bit passes a two-flop synchroniser, and the code is taken at the edge that starts
+cycle 13 only when it has held for two cycles, so a code that changes across that edge gives the
+old gain or the new one, never a mix. A new code is taken at the first cycle 13 that comes four
+or more clock edges after it settles at the pins, and holds from the sample of that frame on.
 
-.. image:: wake.png
+Wake-up. While pd is high the sequencer holds the sleep state: phi2, sin, sample and ready low,
+phi1, phi1a, sri, cm_pre and bias_pd high. Every plate of the capacitor network is then held by vcm
+or a bias line, and ibias and clk may stop. After pd falls, bias_pd falls on the second clock edge,
+cm_pre 25 cycles later, and the frame starts at cycle 13 five cycles after that, so the first
+sample is held 55 cycles (1.1 us) after the release, with ready high.
+
+Power-down. pd is asynchronous and enters the sleep state at once from any cycle, with no overlap of
+phi1 or phi1a with phi2.
+
+@@PERF@@
 
 What differs from the textbook stage
 ------------------------------------

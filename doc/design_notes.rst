@@ -438,7 +438,88 @@ signoff/pending.
 Model
 -----
 
-@@MODEL@@
+The real-number model (``model/menca_amp.sv`` behind the sequencer in ``model/menca.sv``) runs in
+Icarus. The charge on each virtual ground is stored when phi1a opens, which is where CDS takes the
+OTA's offset out. In the amplification phase the output solves the charge balance of the enabled
+and parked C1 groups, C2, the output-to-virtual-ground coupling and the summing-node parasitic
+against the OTA's finite gain. 1/A is a parabola through the centre gain and the gains at the two
+ends of the 0.8 V differential swing, so the gain falls where the boosters run out of headroom. The
+output moves towards that value in 0.5 ns steps with the closed-loop time constant
+C_Leff/(beta gm), limited to the slew rate I_tail/C_Leff. Nothing happens until T_BIAS after
+bias_pd falls and T_CM after cm_pre falls, and the outputs sit at vcm while cm_pre is high.
+
+Every run of the command benches model and model_hd3 takes the parameters from its own block runs
+at its corner: the OTA's DC sweep (``bench/ota_dc.sp``, read as it is, with the tail current and
+the input and output capacitances added after its operating point), an AC run of the array's
+groups and C2 from the array's schematic (``bench/model_caps.sp``), the bias start-up
+(``bench/model_bias.sp``) and the CM loop's crossover (``bench/model_loop.sp``, T_CM is seven of
+its time constants). The wiring on the virtual grounds and outputs is read from the extracted core.
+The transistor gain is a run of ``bench/gain.sp`` itself, read at run time, so model and gain
+bench can never drift apart.
+
+.. list-table:: Model parameters from the block runs (model_hd3 runs)
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - C1 groups (fF)
+     - 402.5, 402.3, 804.7, 1609.5
+     - 442.3, 442.0, 884.2, 1768.5
+     - 442.5, 442.2, 884.6, 1769.3
+     - 362.8, 362.5, 725.2, 1450.4
+   * - C2 (fF)
+     - 402.5
+     - 442.2
+     - 442.4
+     - 362.7
+   * - summing-node parasitic (fF)
+     - 240.8
+     - 243.2
+     - 240.2
+     - 242.2
+   * - A at the centre, at +-0.4 V (dB)
+     - 88.0, 86.8
+     - 87.2, 83.4
+     - 82.0, 73.7
+     - 88.6, 87.9
+   * - gm (mS)
+     - 1.086
+     - 1.224
+     - 0.874
+     - 1.000
+   * - tail current (uA)
+     - 109.3
+     - 96.6
+     - 102.7
+     - 121.1
+   * - time constant (ns)
+     - 15.1
+     - 14.4
+     - 20.3
+     - 15.1
+   * - T_BIAS, T_CM (ns)
+     - 383, 188
+     - 346, 139
+     - 415, 228
+     - 437, 228
+
+The model's gain matches the transistors within 0.0026 dB at every code and corner (slow_hot and
+fast_hot are the worst, 0.0021 to 0.0026 dB). At code 0 the model first read 0.04% low, because
+the extracted wiring from each virtual ground to the other side's plates was counted as grounded.
+Such a capacitance now takes from the matching capacitor and counts twice on the summing node. The
+model's typical time constant, 15.1 ns, agrees with the 14.7 ns of the amplification loop's 10.9
+MHz crossover (one run outside CI).
+
+The model's HD3 comes only from the curvature of the OTA's gain, so it is optimistic about the
+switches and pessimistic inside the swing, where the parabola overstates the fall. model_hd3 gives
+-106.2 dBc at typical, -94.6 at slow_cold, -79.9 at slow_hot and -111.5 at fast_hot, 64 samples of a
+0.8 Vppd sine at 18 dB. Two records on the model's typical defaults are too long for CI.
+``make model_linearity`` gives gain errors of -0.069% (code 0), -0.094% (code 1) and -0.100% (codes 2
+and 3) and an end-point INL of 0.00075% of 0.4 V. ``make model_spectrum`` takes 2048 samples of a
+100.6 kHz sine at 0.799 Vppd and gives HD3 -106.2 dBc, THD -106.2 dB and SINAD 106.2 dB.
 
 Failures met
 ------------
@@ -560,6 +641,34 @@ Failures met
    * - The circuit fault c2_return_swapped was no longer caught
      - It patched the schematic of the core, which the benches no longer simulate once the core is extracted
      - The circuit fault now swaps the booster references on the core's instance in menca_analog, which stays a schematic
+   * - The sequencer bench found 93,043 failures on the first RTL, the first being bias_pd still
+       high on the second edge after the release
+     - bias_pd was a third register behind the two-flop release synchroniser, so the first sample
+       was held on edge 56
+     - bias_pd is the second synchroniser flop and the bias wait counts from 1; first sample on
+       edge 55
+   * - A sequencer with one gain synchroniser flop left out passed the bench
+     - Icarus has no metastability, and the bench accepted the old or the new code at any load
+     - The bench expects each change on exactly the fourth rising edge after the last bit moves
+       (120 failures for the same slip)
+   * - The model's own copy of the OTA's DC deck lost its operating point at slow_cold
+     - The copy lacked the tail replica devices of the deck, so its convergence path differed
+     - The model reads ``bench/ota_dc.sp`` at run time and adds its reads after the operating point
+   * - The model read 0.04% low at code 0 only
+     - The extracted wiring from each virtual ground to the other side's plates was counted as
+       grounded
+     - Such a capacitance takes from the matching capacitor and counts twice on the summing node
+   * - The routed netlist could not be written to SPICE (an inverter with no output)
+     - The clock tree's dummy load cells have their output open
+     - An open output gets a net of its own; the tree is now built without dummy loads
+   * - pd_current 2.21 uA at fast_hot once the routed sequencer was in the bench
+     - The sequencer leaked 1.39 uA, with port buffers and a buf_4 clock tree
+     - No port buffers, a buf_1 tree, area mapping and a two-bit state register (1.09 uA, 1.91 uA in
+       all)
+   * - Every whole-circuit run with the routed sequencer stopped on a 2.5e-21 s step at the release
+       (140 ns), though a 0.4 us run of the same deck passed
+     - ngspice's step control at bias_pd's edge from a flip-flop, on the 1 ohm supply
+     - chgtol 1e-16 in the decks with the routed sequencer, at about 1.7 times the run time
 
 Gain error
 ----------

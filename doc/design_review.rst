@@ -6,8 +6,7 @@ whole design: normal operation, limits and mode changes, and the budgets. They w
 by hand and reported only faults they could show. A second reading of the plan against the
 specification added two more cases (S1 and S2 below). The first transistor-level circuit was then
 read as a designer would, and the revised plan by one more reviewer who had no part in it (G1 to
-G6). Each finding changed the plan as listed; no limit was eased. "Not yet covered" means that the test named does not exist yet or has not been run
-at the corner that shows the case.
+G6). Each finding changed the plan as listed; no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +39,8 @@ at the corner that shows the case.
      - serious
      - phi2 and sin stay high one cycle after sample falls (cycles 0 to 11); phi1 runs 13 to
        23, phi1a 13 to 22.
-     - gain and whole read the held ADC value; the bench frame follows these cycles; seq_bench
-       (not yet covered, the sequencer is not built)
+     - gain and whole read the held ADC value; seq_bench checks every phase edge in order with
+       its 20 ns gap and no overlap of phi1 or phi1a with phi2 (0 failures)
    * - R4
      - An input common mode of vcm - 50 mV moves the OTA input CM by 0.86 x 50 mV in
        amplification and leaves about 0.11 V for the tail at slow_cold.
@@ -71,31 +70,39 @@ at the corner that shows the case.
      - moderate
      - A two-flop synchroniser per bit; en loads at cycle 13 only a code stable for two cycles,
        and on entry to the first frame.
-     - seq_bench and seq_reset (not yet covered, the sequencer is not built)
+     - seq_bench sweeps skewed code changes (four code pairs, both bit orders, five skews, 20
+       positions around the loading edge) and checks every held sample of the model, 0 failures;
+       seq_reset checks that the first frame takes a code set just before release; the fault
+       gain_load_unchecked is caught by seq_bench (168 failures)
    * - R8
      - ready rose on the edge where sample fell, so a receiver qualifying the held sample with
        ready could drop it or go metastable.
      - moderate
      - ready rises with sample at the start of the first valid amplification phase.
-     - seq_bench (not yet covered)
+     - seq_bench, which checks ready a cycle either side of every falling edge of sample and its
+       rise on edge 44 with the first sample (0 failures)
    * - R9
      - The stock flow fills with decap cells that leak by gate tunnelling, which the routed
        netlist drops, so pd would read low while silicon draws up to 1.5 uA more.
      - serious
      - FILL_CELLS set to sg13g2_fill_1 and sg13g2_fill_2 only.
-     - pd with the routed sequencer and a count of decap cells (not yet covered)
+     - seq_flow counts 0 decap cells in the routed sequencer (own row seq_decap); pd with the
+       routed sequencer on its transistors, 1.91 uA at fast_hot, of which the sequencer draws 1.09
+       uA, more than its 0.6 uA share (design notes, Sequencer)
    * - R10
      - The sequencer at 50 MHz costs 50 to 55 uW, not 40 uW.
      - moderate
      - Sequencer budget 60 uW, total 340 uW.
-     - power with vddd reported on its own (not yet covered; today's figure has no sequencer)
+     - power with the routed sequencer, vddd reported on its own: @@PDIG@@ uW of @@PTOT@@ uW
    * - R11
      - The longest whole-circuit run may take 10 to 20 minutes on one core, and long sleeps at a
        clock-sized step add as much.
      - moderate
      - whole_codes has 4 samples a code; sleeps run without a forced step; a 1 us slice was
        timed first; only sampled nodes are saved.
-     - bench times of the signoff run, in the README
+     - bench times of the signoff run, in the README. With the routed sequencer on its
+       transistors a microsecond of the whole circuit takes 10 to 17 minutes of one core, far more
+       than this estimate, so CI runs it only in pd and power (design notes, Sequencer)
    * - R12
      - The noise budget left out the switches' thermal noise, about 40 uV.
      - moderate
@@ -116,7 +123,9 @@ at the corner that shows the case.
      - moderate
      - gain_error, settling and the model's gain difference are magnitudes, the largest over
        the measured signs.
-     - tests/test_measure.py, a gain 3% low on either sign
+     - tests/test_measure.py, a gain 3% low on either sign; model prints the largest magnitude
+       of its gain difference over both signs, tested in tests/test_model.py with the worst sign
+       in either order
    * - G1
      - The plain folded cascode gives 53 to 60 dB at the centre of the swing and under 40 dB at its
        edges at 1.08 V and 85 C, so the gain error was 3.3% at slow_cold and 7.4% at slow_hot.

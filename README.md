@@ -3,7 +3,8 @@
 MENCA is a fully differential switched-capacitor programmable-gain amplifier with correlated double
 sampling for IHP SG13G2. It sits between the mixer and the 2 MS/s baseband ADC of a duty-cycled
 receiver. Its gain is C1/C2 = 1, 2, 4 or 8 (0 to 18 dB), it settles within one 220 ns phase, and it
-is ready about 1.1 us after waking. It uses 1.2 V sg13_lv devices and cap_cmim capacitors on a
+is ready about 1.1 us after waking. A sequencer in SystemVerilog makes every phase from a 50 MHz
+clock and runs the wake-up. It uses 1.2 V sg13_lv devices and cap_cmim capacitors on a
 1.08 to 1.32 V supply, from -40 to 85 C.
 
 In the reset phase each OTA input is shorted to its own output, so the OTA's offset and flicker
@@ -15,7 +16,7 @@ out stays at vcm in both phases, so the feedback factor and the loop are the sam
  inp, inn --> input and reference switches --> C1 array (1,1,2,4 units) --> OTA --> outp, outn --> ADC
  vcm -------> reference of the array, the reset and the CMFB          C2 <--'  ^ SC CMFB
  ibias -----> menca_bias --> vbt, vbn, vbp, vbcm, vrefn, vrefp ---------------'
- phases, bias_pd, cm_pre (bench stand-in for the sequencer) --> core
+ clk, pd, gain[1:0] --> menca_seq --> phases, bias_pd, cm_pre --> core;  sample, ready --> receiver
 ```
 
 | Cell | View | Contents |
@@ -29,12 +30,18 @@ out stays at vcm in both phases, so the feedback factor and the loop are the sam
 | menca_caparray | xschem, from `xschem/menca_caparray.py` | 2 x (8 C1 + 1 C2) units of 401 fF, with dummies |
 | menca_core | SPICE, hand-written; layout from `layout/menca_core.tcl` | OTA, boosters, CMFB, 38 switch units, two reset switches and the array |
 | menca_analog | SPICE, hand-written | menca_core and menca_bias |
+| menca_seq | SystemVerilog, `rtl/menca_seq.sv`; routed by `flow/run.sh` | release synchroniser, wake counter, 25-cycle frame, gain synchroniser; 143 cells of sg13g2_stdcell |
+| menca (model) | SystemVerilog, `model/` | real-number model of the amplifier behind the sequencer's RTL |
 
 The core is drawn in Magic by `layout/menca_core.tcl`, which `make layout` runs, and every row of
 `signoff/menca.toml` is simulated on its extraction. The bias generator stays a schematic. The
-sequencer and the real-number model are not built yet; `signoff/pending` lists them. Until the
-sequencer exists, the phases come from bench sources through the kit's sg13g2 logic and buffer
-cells on their transistor netlists (`bench/frame.spice`).
+sequencer goes through the stock OpenROAD flow (`make seq`), and its routed cells run on the kit's
+transistor netlists on vddd in the power-down and power benches. A microsecond of the whole
+circuit with the routed sequencer takes 10 to 17 minutes of one core, so the other transient
+benches take their phases from bench sources through the kit's sg13g2 logic and buffer cells on
+their transistor netlists (`bench/frame.spice`), which follow the sequencer's edges. `make
+seq_check` runs function and wake-up with the routed sequencer at every corner outside CI; both
+items stand in `signoff/pending`.
 
 ![Layout of the core](doc/layout.png)
 

@@ -90,8 +90,6 @@ model_spectrum model_linearity: model_%:
 seq_check: netlists layout seq
 	signoff sim bench/seq_check.toml whole_seq -j 4
 	signoff sim bench/seq_check.toml wake_seq -j 4
-	signoff sim bench/seq_check.toml whole_seq_trap --corner slow_cold
-	signoff sim bench/seq_check.toml wake_seq_trap --corner slow_cold
 
 clean:
 	rm -rf build

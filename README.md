@@ -80,9 +80,13 @@ project's own script (no violation, the farthest N+ 2.9 um from a substrate tie)
 `signoff/menca_core.toml` is SIGNOFF PASS; that of `signoff/menca.toml` is SIGNOFF OPEN, with every
 failing row on `signoff/pending`.
 
-Two faults are planted. booster_refs_swapped (the booster references swapped on the core's
-instance) is caught by function, whose good samples fall from 6 to 0. c2_unit_wrong_side (one C2
-unit's top plate drawn onto the other side's virtual ground) is caught by LVS of the drawn core.
+Four faults are planted, each a patch applied to a copy of the project. booster_refs_swapped (the
+booster references swapped on the core's instance) is caught by function, whose good samples fall
+from 6 to 0. c2_unit_wrong_side (one C2 unit's top plate drawn onto the other side's virtual ground)
+is caught by LVS of the drawn core. caparray_group_short (the largest C1 group typed as three units
+in the array's script, while the drawn core keeps four) moves the model's gain at 18 dB by 1.16 dB,
+which model_gain catches. gain_load_unchecked (the gain code loaded straight from its synchroniser,
+without the two-cycle check) is caught by seq_bench with @@FAULTSEQ@@ failures.
 
 The shortest benches were also run once, outside CI, at the crossings of the specification's ranges
 (ff cold at 1.32 V, ff hot at 1.08 V, passives against transistors). Every row holds there, but the
@@ -104,12 +108,17 @@ kit in `$PDK_ROOT` (default `/opt/pdk`).
 | `make` | netlists the leaves, draws the core and runs the whole circuit at typical, printing its held samples |
 | `make layout` | draws the core with Magic into `build/layout/menca_core.gds` |
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn core (`layout/rules.py`) |
+| `make seq` | runs the sequencer through the stock OpenROAD flow (`flow/run.sh`, about 100 s) and writes its routed cells as `build/netlist/menca_seq.spice` |
+| `make seq_spice` | simulates the routed sequencer alone on its transistors: first sample, frame, vddd power at typical and leakage at ff, 85 C |
+| `make seq_check` | function and wake-up with the routed sequencer on its transistors at every corner, outside CI (about 90 minutes on 8 cores) |
+| `make model_linearity`, `make model_spectrum` | records on the real-number model at its typical defaults, too long for CI |
 | `make test` | what `.ci/run` calls: netlists, unit tests, the layout and its rules, then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/menca.toml BENCH --corner typical` | one bench at one corner |
-| `make plots` | reruns the switch sweep and redraws `doc/tg_sweep.png`, draws `doc/layout.png` from the built core, and `doc/gain_error.png` and `doc/wake.png` from the last signoff run (needs matplotlib) |
+| `make plots` | reruns the switch sweep and redraws `doc/tg_sweep.png`, draws `doc/layout.png` from the built core, and `doc/gain_error.png`, `doc/wake.png` and `doc/settling.png` from the last signoff run (needs matplotlib) |
 
-The build also needs Magic and the klayout Python module. pytest, klayout and matplotlib come from
-PyPI; `.ci/run` installs pytest and klayout.
+The build also needs Magic, Icarus Verilog (iverilog, vvp), yosys, OpenROAD with the
+OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the klayout Python module.
+pytest, klayout and matplotlib come from PyPI; `.ci/run` installs pytest and klayout.
 
 ### Bench times
 
@@ -141,8 +150,11 @@ clone 21 min; that run gave every figure of the table above again, to the last d
 |---|---|
 | `xschem/` | leaf schematics and their symbols; the scripts that type out menca_bias and menca_caparray from their device tables, and `draw.py`, which they share |
 | `spice/` | menca_core and menca_analog |
+| `rtl/` | the sequencer, menca_seq |
+| `model/` | the real-number model: menca_amp and menca, which puts the sequencer's RTL in front of it |
+| `flow/` | the OpenROAD flow's script, configuration and constraints, and `netlist.py`, which writes the routed cells as a SPICE subcircuit |
 | `layout/` | `menca_core.tcl`, the Magic script that draws the core, and `rules.py`, our measurement of LU.b and the wide-line spacing |
-| `bench/` | ngspice decks, the bench frame and loop, `measure.py`, which turns what a deck prints into figures, and `coupling.py`, which reads the extracted coupling |
+| `bench/` | ngspice decks, the bench frame and loop, `measure.py`, which turns what a deck prints into figures, `coupling.py`, which reads the extracted coupling, the sequencer's testbench and reset test with `seq_sim.py`, `seq_flow.py`, which reads the flow's reports, `model.py` with its block decks and model testbenches, and `seq_check.toml`, the configuration of the runs outside CI |
 | `signoff/` | the configurations (the whole IP, and the drawn core), the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the rule script, their cases, and the planted faults |
 | `doc/` | datasheet, design notes, the design review table, and the plots with the scripts that draw them |

@@ -667,8 +667,12 @@ Failures met
        all)
    * - Every whole-circuit run with the routed sequencer stopped on a 2.5e-21 s step at the release
        (140 ns), though a 0.4 us run of the same deck passed
-     - ngspice's step control at bias_pd's edge from a flip-flop, on the 1 ohm supply
-     - chgtol 1e-16 in the decks with the routed sequencer, at about 1.7 times the run time
+     - ngspice's gear step control at bias_pd's edge from a flip-flop, with vdda named as the
+       trouble node
+     - chgtol 1e-16 ran typical, slow_hot and fast_hot past the release, but slow_cold still
+       stopped there, and the others stopped later at a phase edge (0.96 to 1.12 us, or 0.5 us after
+       the release in the wake bench). The decks with the routed sequencer now use trapezoidal
+       integration with chgtol 1e-16
 
 Gain error
 ----------

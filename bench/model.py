@@ -309,7 +309,8 @@ def overrides(parameters):
 def icarus(folder, testbench, parameters, settings, times, name):
     """Compiles the model with a testbench and runs it; returns its printed lines as lists of words."""
     top = Path(testbench).stem
-    command = ["iverilog", "-g2012", "-o", f"{name}.vvp", *(f"-P{top}.{key}={value}" for key, value in settings.items())]
+    command = ["iverilog", "-g2012", f"-I{BENCH}", "-o", f"{name}.vvp",
+               *(f"-P{top}.{key}={value}" for key, value in settings.items())]
     if parameters:
         command.append(f"-DMENCA_PARAMETERS={overrides(parameters)}")
     timed(times, f"{name}_compile", [*command, *map(str, SOURCES), str(testbench)], folder, Path(folder) / f"{name}_compile.log")

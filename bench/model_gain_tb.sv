@@ -5,29 +5,10 @@ module model_gain_tb;
     parameter int CODE = 3;
     parameter real VCM = 0.6;
 
-`ifndef MENCA_PARAMETERS
-`define MENCA_PARAMETERS
-`endif
-
-    logic clk = 1'b0;
-    logic pd = 1'b1;
     logic [1:0] gain = CODE;
-    real inp, inn, outp, outn;
-    logic sample, ready;
+    real inp, inn;
 
-    menca #(`MENCA_PARAMETERS) dut (
-        .clk(clk),
-        .pd(pd),
-        .gain(gain),
-        .inp(inp),
-        .inn(inn),
-        .outp(outp),
-        .outn(outn),
-        .sample(sample),
-        .ready(ready)
-    );
-
-    always #10 clk = !clk;
+`include "model_dut.svh"
 
     real vid;
     real levels[6];

@@ -8,33 +8,13 @@ module model_sine_tb;
     parameter real VCM = 0.6;
     parameter real AMPLITUDE = 0.05;
 
-`ifndef MENCA_PARAMETERS
-`define MENCA_PARAMETERS
-`endif
-
     localparam real PI = 3.14159265358979;
     localparam real FREQUENCY = CYCLES * 2.0e6 / SAMPLES;
 
-    logic clk = 1'b0;
-    logic pd = 1'b1;
     logic [1:0] gain = 2'd3;
     real inp = VCM, inn = VCM;
-    real outp, outn;
-    logic sample, ready;
 
-    menca #(`MENCA_PARAMETERS) dut (
-        .clk(clk),
-        .pd(pd),
-        .gain(gain),
-        .inp(inp),
-        .inn(inn),
-        .outp(outp),
-        .outn(outn),
-        .sample(sample),
-        .ready(ready)
-    );
-
-    always #10 clk = !clk;
+`include "model_dut.svh"
 
     // the source moves every 0.5 ns, as often as the amplifier model steps
     real vid;

@@ -7,30 +7,10 @@ module model_sweep_tb;
     parameter int REPEAT = 2;
     parameter real VCM = 0.6;
 
-`ifndef MENCA_PARAMETERS
-`define MENCA_PARAMETERS
-`endif
-
-    logic clk = 1'b0;
-    logic pd = 1'b1;
     logic [1:0] gain = CODE;
     real inp = VCM, inn = VCM;
-    real outp, outn;
-    logic sample, ready;
 
-    menca #(`MENCA_PARAMETERS) dut (
-        .clk(clk),
-        .pd(pd),
-        .gain(gain),
-        .inp(inp),
-        .inn(inn),
-        .outp(outp),
-        .outn(outn),
-        .sample(sample),
-        .ready(ready)
-    );
-
-    always #10 clk = !clk;
+`include "model_dut.svh"
 
     real full, vid;
 

@@ -330,11 +330,8 @@ def bench_pd(folder, values):
 
 
 def bench_power(folder, values):
-    supply, digital, ibias_power = need(values, "p_supply", "p_digital", "p_ibias")
-    return {
-        "p_uw": 1e6 * (abs(supply) + abs(digital) + abs(ibias_power)),
-        "p_digital_uw": 1e6 * abs(digital),
-    }
+    supply, ibias_power = need(values, "p_supply", "p_ibias")
+    return {"p_uw": 1e6 * (abs(supply) + abs(ibias_power))}
 
 
 def bench_noise(folder, values):

@@ -199,15 +199,14 @@ def test_pd_current_without_the_sequencer_share_fails(tmp_path, capsys):
     assert code != 0
 
 
-def test_power_adds_ibias_and_vddd(tmp_path, capsys):
-    folder = write_log(tmp_path, "p_supply = -2.0e-04\np_digital = -4.0e-05\np_ibias = 5.0e-06\n")
-    code, values, _ = run("power", folder, capsys)
-    assert code == 0 and values["p_uw"] == pytest.approx(245.0)
-    assert values["p_digital_uw"] == pytest.approx(40.0)
-
-
-def test_power_without_vddd_fails(tmp_path, capsys):
+def test_power_adds_ibias(tmp_path, capsys):
     folder = write_log(tmp_path, "p_supply = -2.0e-04\np_ibias = 5.0e-06\n")
+    code, values, _ = run("power", folder, capsys)
+    assert code == 0 and values["p_uw"] == pytest.approx(205.0)
+
+
+def test_power_without_ibias_fails(tmp_path, capsys):
+    folder = write_log(tmp_path, "p_supply = -2.0e-04\n")
     code, _, _ = run("power", folder, capsys)
     assert code != 0
 

@@ -48,31 +48,13 @@ items stand in `signoff/pending`.
 ## Results
 
 Each row is judged at every corner that the limits name. Figures from `signoff run
-signoff/menca.toml` and `signoff run signoff/menca_core.toml` of 2026-12-25 (signoff 1.6c, the runs
-of `.ci/run` on a clean clone), with the core extracted from its layout (Magic, capacitance) and
-the bias generator and the bench's logic cells as schematics. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V,
--40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+signoff/menca.toml` and `signoff run signoff/menca_core.toml` of @@CIDATE@@ (the runs of `.ci/run` on
+a clean clone of commit @@CICOMMIT@@), with the core extracted from its layout (Magic, capacitance),
+the bias generator as a schematic, and the routed sequencer on the kit's transistor netlists where
+the row says so. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V, -40 C),
+slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
 
-| Row | Limit | Typical | Other corners | Status |
-|---|---|---|---|---|
-| gain_error | at most 1.5% | 0.068 to 0.106% over the four codes | 0.067 to 0.158% (slow_hot worst) | met |
-| settling | at most 0.2% | 0.0005% | 0.0013 to 0.011% (slow_hot worst) | met |
-| settling_core (menca_core) | at most 0.2% | 0.00055% | 0.0013 to 0.0107% (slow_hot worst) | met |
-| coupling (menca_core, own row) | at most 1 fF | 0.12 fF from each output to its own virtual ground | same netlist at every corner | met |
-| offset | within +-2 mV, 3 sigma | -0.10 to +0.09 mV (30 mismatch samples) | typical only | met |
-| noise | at most 150 uVrms | 91.9 uVrms | 77.3 (slow_cold) to 112.9 (fast_hot) | met |
-| wakeup | at most 2 us | 1.1 us | 1.1 us at every corner | met |
-| pd_current | at most 2 uA | 0.022 uA | 0.002 to 0.82 uA (fast_hot) | met; the sequencer's share is not in it |
-| power | at most 400 uW | 266.7 uW | typical only | met; the sequencer's share is not in it |
-| function_typical | at least 16 samples | 16 | typical only | met |
-| function | at least 6 samples | 6 | 6 at every corner | met |
-| stability_dm | at least 60 deg | 70.6 deg | 63.8 (fast_hot) to 76.2 (slow_cold) | met |
-| stability_cm | at least 45 deg | 90.1 deg | 89.9 (slow_hot) to 90.8 (slow_cold) | met |
-| startup | at most 500 ns | 384 ns | 347 (slow_cold) to 438 ns (fast_hot) | met |
-| ota_gain (own row, OTA alone, schematic) | at least 66 dB | 86.8 dB | 73.7 (slow_hot) to 87.9 dB (fast_hot) | met |
-| model_gain | at most 0.05 dB | not built | | pending: no model yet |
-| hd3 (stretch) | at most -60 dBc | not built | | pending: no model yet |
-| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | not built | | pending: no sequencer yet |
+@@RESULTS@@
 
 The drawn core passes the kit's DRC with no violation and matches its schematic in LVS (279
 devices, 25 ports); `make rules` measures LU.b and the wide-line spacing rules on it with the

@@ -114,7 +114,130 @@ sample is held 55 cycles (1.1 us) after the release, with ready high.
 Power-down. pd is asynchronous and enters the sleep state at once from any cycle, with no overlap of
 phi1 or phi1a with phi2.
 
-@@PERF@@
+Performance
+-----------
+
+Figures from the ``signoff run`` of ``signoff/menca.toml`` and ``signoff/menca_core.toml`` in the CI
+run of 2026-12-25 (commit 29d83e0). The source column says what was simulated: the core
+extracted from its layout (Magic, capacitance) with the bias generator as a schematic, the leaves
+as schematics, the real-number model, or the sequencer's RTL and routed netlist. The worst corner is
+the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff,
+1.32 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Typical
+     - Worst corner
+     - Limit
+     - Source
+   * - Gain error against C1/C2, magnitude
+     - 0 to 18 dB, both signs
+     - 0.11%
+     - 0.16% (slow_hot, 18 dB)
+     - 1.5%
+     - extracted, bench frame
+   * - Settling error at the ADC's hold
+     - 18 dB, full-scale step
+     - 0.0005%
+     - 0.011% (slow_hot)
+     - 0.2%
+     - extracted, bench frame
+   * - Output to own virtual ground coupling
+     - extracted
+     - 0.12 fF
+     - same at every corner
+     - 1 fF (design budget)
+     - extracted
+   * - Input-referred offset, 3 sigma
+     - 30 mismatch samples
+     - -0.10 / +0.09 mV
+     - typical only
+     - +-2 mV
+     - extracted, bench frame
+   * - Input-referred noise per sample
+     - 18 dB, with the sampled kT/C (estimate)
+     - 92 uVrms
+     - 113 uVrms (fast_hot)
+     - 150 uVrms
+     - extracted, .noise estimate
+   * - Wake-up to 0.5% of full scale
+     - from the DC state of the sleep
+     - 1.1 us
+     - 1.1 us
+     - 2 us
+     - extracted, bench frame
+   * - Supply current in power-down
+     - ibias and clk stopped, sequencer included
+     - 0.058 uA
+     - 1.91 uA (fast_hot, 1.09 uA of it the sequencer)
+     - 2 uA
+     - extracted, routed sequencer on transistors
+   * - Power
+     - 2 MS/s, ibias included, sequencer left out
+     - 267 uW
+     - typical only
+     - 400 uW
+     - extracted, bench frame
+   * - Sequencer power from vddd
+     - typical, two frames after ready
+     - 65 uW
+     -
+     - 60 uW (design budget)
+     - routed sequencer alone, earlier netlist (``make seq_spice``)
+   * - Phase margin, differential / common mode
+     - reset and amplification loops
+     - 70.6 / 90.1 deg
+     - 63.8 deg (fast_hot) / 89.9 deg (slow_hot)
+     - 60 / 45 deg
+     - extracted
+   * - Bias start-up, every branch to 5%
+     - from bias_pd falling
+     - 384 ns
+     - 438 ns (fast_hot)
+     - 500 ns
+     - schematic
+   * - OTA DC gain, lowest over +-0.2 V a side
+     - OTA and boosters alone
+     - 86.8 dB
+     - 73.7 dB (slow_hot)
+     - 66 dB (own row)
+     - schematic
+   * - Model gain against the transistors
+     - each code, both signs
+     - 0.0007 dB
+     - 0.0026 dB (slow_hot)
+     - 0.05 dB
+     - model against extracted
+   * - HD3 at 0.8 Vppd, 18 dB
+     - 64 held samples
+     - -106 dBc
+     - -80 dBc (slow_hot)
+     - -60 dBc (stretch)
+     - model
+   * - Sequencer slack, setup / hold
+     - slow and fast Liberty, 5% derate
+     - 3.15 / 0.11 ns
+     -
+     - 0 ns
+     - routed sequencer (OpenROAD)
+
+The sequencer's bench (seq_bench, 0 failures), reset test (seq_reset, 0 unknown outputs), routing
+(0 violations) and fill (0 decap cells) are met. The whole circuit with the routed sequencer on its
+transistors could not be simulated through in ngspice (design notes, Sequencer), so every row but
+the power-down current runs on the bench frame, which follows the sequencer's edges through the
+kit's cells.
+
+.. image:: gain_error.png
+
+.. image:: settling.png
+
+.. image:: wake.png
+
+.. image:: layout.png
+
 
 What differs from the textbook stage
 ------------------------------------

@@ -426,14 +426,49 @@ would need more than 40 hours of one core. We tried three ways to speed it up:
    changed nothing, because the OSDI devices are evaluated at every iteration. Even the best of
    these leaves about 20 hours.
 
-So CI runs the routed sequencer in the two benches where its own current is the figure: pd at
-every corner and power at typical. The other transient benches keep the bench frame through the
-kit's cells, which follows the sequencer's edges with its first clock edge 20 ns after the release.
-``make seq_check`` runs the whole circuit and its wake-up with the routed sequencer at every corner,
-which takes about an hour and a half on 8 cores. Its results are below, and the item stands in
-signoff/pending.
+The runs with the routed sequencer also proved fragile. ngspice stopped nearly every one of them on
+a 2.5e-21 s step, with vdda named as the trouble node, at the release or at a later phase edge,
+while the same decks with the bench frame run through. With gear integration and the default
+tolerances the whole bench stopped at the release (140 to 160 ns) at three corners and at 0.98 us
+at slow_hot. With chgtol 1e-16 it passed the release at three corners but stopped 0.96 us
+(typical) and 1.12 us (fast_hot) into the run, and the wake bench stopped within 0.5 us of the
+release at every corner. With trapezoidal integration and chgtol 1e-16 the wake bench stopped
+within 1.3 us of the release at every corner, the whole bench 0.4 us after the release at
+slow_cold, and the power bench, run in CI at typical, at 1.0 us after 31 minutes. A run with a
+0.5 ns step limit at slow_cold was stopped unfinished. We have not found the cause.
 
-@@SEQCHECK@@
+So CI runs the routed sequencer on its transistors only in pd, at every corner, where nothing
+switches and the sequencer's leakage is the figure. The power row and the other transient benches
+keep the bench frame through the kit's cells, which follows the sequencer's edges with its first
+clock edge 20 ns after the release. The power row therefore leaves out the sequencer's own share.
+``make seq_spice`` gives 65.0 uW from vddd at typical over two frames after ready, with outputs
+unloaded, for the routed netlist before the leakage changes above (198 cells), which is more than
+the 60 uW budget share. Added to the 266.7 uW of the power row, the total stays under 400 uW. This
+stands in signoff/pending. ``make seq_check`` runs the whole circuit and its wake-up with the
+routed sequencer at every corner, outside CI:
+
+.. list-table:: make seq_check, trapezoidal integration and chgtol 1e-16
+   :header-rows: 1
+
+   * - Corner
+     - whole_seq
+     - wake_seq
+   * - typical
+     - stopped at 2.26 us (88 min)
+     - stopped 1.26 us after the release (65 min)
+   * - slow_cold
+     - stopped at 0.50 us (18 min)
+     - stopped 0.12 us after the release (18 min)
+   * - slow_hot
+     - stopped at 2.48 us (88 min)
+     - stopped 0.52 us after the release (30 min)
+   * - fast_hot
+     - stopped at 2.40 us (92 min)
+     - stopped 0.46 us after the release (32 min)
+
+Each whole_seq run had passed the wake sequence and its first held samples (the first is held at
+1.10 us) when it stopped, but ngspice prints no measurement of an aborted run, so no held sample
+is recorded. Function and wake with the routed sequencer are not shown at any corner.
 
 Model
 -----

@@ -93,7 +93,10 @@ G6). Each finding changed the plan as listed; no limit was eased.
      - The sequencer at 50 MHz costs 50 to 55 uW, not 40 uW.
      - moderate
      - Sequencer budget 60 uW, total 340 uW.
-     - power with the routed sequencer, vddd reported on its own: @@PDIG@@ uW of @@PTOT@@ uW
+     - make seq_spice, the routed sequencer alone on its transistors: 65.0 uW from vddd at typical
+       (earlier routed netlist), over the 60 uW share. The power row runs on the bench frame and
+       leaves this share out, because ngspice stopped the whole circuit with the routed sequencer
+       (design notes, Sequencer); listed in signoff/pending
    * - R11
      - The longest whole-circuit run may take 10 to 20 minutes on one core, and long sleeps at a
        clock-sized step add as much.

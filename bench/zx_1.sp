@@ -1,37 +1,0 @@
-* MENCA whole circuit with the routed sequencer from release at 18 dB, 6 held samples after ready
-.include ../spice/menca_core.spice
-.include ../spice/menca_analog.spice
-.include ../build/netlist/menca_seq.spice
-.include frame.spice
-* With the routed sequencer, gear integration stopped the runs on a 2.5e-21 s step at the release
-* or at a phase edge, with chgtol 1e-16 too; trapezoidal integration runs them through.
-.options method=trap chgtol=1e-16
-
-.param vdd=1.2 vcm=0.6 vic=0.6
-.param vid=30m code=3 trel=100n t0={trel+880n}
-
-vsup vsup 0 {vdd}
-vbsrc vbsrc 0 {vdd}
-vinp inp_src 0 {vic+vid/2}
-vinn inn_src 0 {vic-vid/2}
-vsupd vsupd 0 {vdd}
-vgain0 gain0_src 0 {(code==1 || code==3) ? vdd : 0}
-vgain1 gain1_src 0 {code>=2 ? vdd : 0}
-xclock clk_src pd_src bench_clock trel={trel}
-xrig vsup vsupd vbsrc inp_src inn_src clk_src pd_src gain0_src gain1_src outp outn heldp heldn
-+ bench_rig_seq trel={trel}
-
-* 2 ns step limit: 5 ns held the samples of a 0.2 ns limit within 10 uV but stopped some runs
-.tran 0.2n {t0+2.8u} 0 0.5n
-.save v(heldp) v(heldn) v(outp) v(outn)
-
-* held samples, 10 ns after the ADC opens
-.meas tran gain_ideal param='2**code'
-.meas tran vid_v param='vid'
-.meas tran held1 find par('v(heldp)-v(heldn)') at={t0+230n}
-.meas tran held2 find par('v(heldp)-v(heldn)') at={t0+730n}
-.meas tran held3 find par('v(heldp)-v(heldn)') at={t0+1230n}
-.meas tran held4 find par('v(heldp)-v(heldn)') at={t0+1730n}
-.meas tran held5 find par('v(heldp)-v(heldn)') at={t0+2230n}
-.meas tran held6 find par('v(heldp)-v(heldn)') at={t0+2730n}
-.end

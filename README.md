@@ -36,31 +36,55 @@ out stays at vcm in both phases, so the feedback factor and the loop are the sam
 The core is drawn in Magic by `layout/menca_core.tcl`, which `make layout` runs, and every row of
 `signoff/menca.toml` is simulated on its extraction. The bias generator stays a schematic. The
 sequencer goes through the stock OpenROAD flow (`make seq`), and its routed cells run on the kit's
-transistor netlists on vddd in the power-down and power benches. A microsecond of the whole
-circuit with the routed sequencer takes 10 to 17 minutes of one core, so the other transient
-benches take their phases from bench sources through the kit's sg13g2 logic and buffer cells on
-their transistor netlists (`bench/frame.spice`), which follow the sequencer's edges. `make
-seq_check` runs function and wake-up with the routed sequencer at every corner outside CI; both
-items stand in `signoff/pending`.
+transistor netlists on vddd in the power-down bench. With the routed sequencer a microsecond of the
+whole circuit takes 10 to 17 minutes of one core, and ngspice stopped nearly every such run on a
+timestep too small, so the other transient benches, power among them, take their phases from bench
+sources through the kit's sg13g2 logic and buffer cells on their transistor netlists
+(`bench/frame.spice`), which follow the sequencer's edges. `make seq_check` runs function and
+wake-up with the routed sequencer at every corner outside CI. This stands in `signoff/pending`.
 
 ![Layout of the core](doc/layout.png)
 
 ## Results
 
 Each row is judged at every corner that the limits name. Figures from `signoff run
-signoff/menca.toml` and `signoff run signoff/menca_core.toml` of @@CIDATE@@ (the runs of `.ci/run` on
-a clean clone of commit @@CICOMMIT@@), with the core extracted from its layout (Magic, capacitance),
+signoff/menca.toml` and `signoff run signoff/menca_core.toml` of 2026-12-25 (the runs of `.ci/run` on
+a clean clone of commit 29d83e0), with the core extracted from its layout (Magic, capacitance),
 the bias generator as a schematic, and the routed sequencer on the kit's transistor netlists where
 the row says so. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V, -40 C),
 slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
 
-@@RESULTS@@
+| Row | Limit | Typical | Other corners | Netlist | Status |
+|---|---|---|---|---|---|
+| gain_error | at most 1.5% | 0.068 to 0.106% over the four codes | 0.067 to 0.158% (slow_hot worst) | extracted core, bench frame | met |
+| settling | at most 0.2% | 0.0005% | 0.0013 to 0.011% (slow_hot worst) | extracted core, bench frame | met |
+| settling_core (menca_core) | at most 0.2% | 0.00055% | 0.0013 to 0.0107% (slow_hot worst) | extracted core | met |
+| coupling (menca_core, own row) | at most 1 fF | 0.12 fF from each output to its own virtual ground | same netlist at every corner | extracted core | met |
+| offset | within +-2 mV, 3 sigma | -0.10 to +0.09 mV (30 mismatch samples) | typical only | extracted core, bench frame | met |
+| noise | at most 150 uVrms | 91.9 uVrms | 77.3 (slow_cold) to 112.9 (fast_hot) | extracted core, estimate | met |
+| wakeup | at most 2 us | 1.1 us | 1.1 us at every corner | extracted core, bench frame | met |
+| pd_current | at most 2 uA | 0.058 uA | 0.015 to 1.908 uA (fast_hot: 0.816 analog, 1.092 sequencer) | extracted core, routed sequencer on transistors | met |
+| power | at most 400 uW | 266.7 uW | typical only | extracted core, bench frame | met; the sequencer's own share is left out (pending) |
+| function_typical | at least 16 samples | 16 | typical only | extracted core, bench frame | met |
+| function | at least 6 samples | 6 | 6 at every corner | extracted core, bench frame | met |
+| stability_dm | at least 60 deg | 70.6 deg | 63.8 (fast_hot) to 76.2 (slow_cold) | extracted core | met |
+| stability_cm | at least 45 deg | 90.1 deg | 89.9 (slow_hot) to 90.8 (slow_cold) | extracted core | met |
+| startup | at most 500 ns | 384 ns | 347 (slow_cold) to 438 ns (fast_hot) | bias schematic | met |
+| ota_gain (own row, OTA alone) | at least 66 dB | 86.8 dB | 73.7 (slow_hot) to 87.9 dB (fast_hot) | schematic | met |
+| model_gain | at most 0.05 dB | 0.0007 dB | 0.0001 to 0.0026 dB (slow_hot) | model against extracted core | met |
+| hd3 (stretch) | at most -60 dBc | -106.2 dBc | -79.9 (slow_hot) to -111.5 dBc | model | met |
+| seq_bench | 0 failures | 0 | no corners | RTL and model | met |
+| seq_reset | 0 unknown outputs | 0 | no corners | RTL | met |
+| seq_route | 0 violations | 0 | no corners | routed sequencer | met |
+| seq_setup, seq_hold | at least 0 ns | 3.153 ns, 0.114 ns | worst of the flow's slow and fast corners | routed sequencer | met |
+| seq_decap (own row) | 0 decap cells | 0 | no corners | routed sequencer | met |
 
 The drawn core passes the kit's DRC with no violation and matches its schematic in LVS (279
 devices, 25 ports); `make rules` measures LU.b and the wide-line spacing rules on it with the
 project's own script (no violation, the farthest N+ 2.9 um from a substrate tie). The verdict of
-`signoff/menca_core.toml` is SIGNOFF PASS; that of `signoff/menca.toml` is SIGNOFF OPEN, with every
-failing row on `signoff/pending`.
+`signoff/menca_core.toml` is SIGNOFF PASS, and so is that of `signoff/menca.toml`, where every row
+is met. `signoff/pending` still lists what is not done: the routed sequencer in the transient
+benches other than pd, the boostp margin at one crossing and the CI time.
 
 Four faults are planted, each a patch applied to a copy of the project. booster_refs_swapped (the
 booster references swapped on the core's instance) is caught by function, whose good samples fall
@@ -68,7 +92,15 @@ from 6 to 0. c2_unit_wrong_side (one C2 unit's top plate drawn onto the other si
 is caught by LVS of the drawn core. caparray_group_short (the largest C1 group typed as three units
 in the array's script, while the drawn core keeps four) moves the model's gain at 18 dB by 1.16 dB,
 which model_gain catches. gain_load_unchecked (the gain code loaded straight from its synchroniser,
-without the two-cycle check) is caught by seq_bench with @@FAULTSEQ@@ failures.
+without the two-cycle check) is caught by seq_bench with 168 failures.
+
+The routed sequencer leaks 1.09 uA at fast_hot in power-down, against its 0.6 uA share, and the
+pd_current row holds with 4.6% to spare. `make seq_check` ran function and wake-up with the routed
+sequencer on its transistors at every corner (whole_seq and wake_seq, trapezoidal integration).
+None of the eight runs finished: ngspice stopped each on a 2.5e-21 s step between the release and
+2.5 us, after up to 92 minutes of one core. Function and wake with the routed sequencer are
+therefore not shown, and the item stands in `signoff/pending`; the design notes (Sequencer) give
+the attempts.
 
 The shortest benches were also run once, outside CI, at the crossings of the specification's ranges
 (ff cold at 1.32 V, ff hot at 1.08 V, passives against transistors). Every row holds there, but the
@@ -76,7 +108,7 @@ boostp loop has 54.7 deg at ff, -40 C, 1.32 V against the 60 deg budget of the b
 stands in `signoff/pending`. Three budgets of the OTA (tail at 0.10 V, PMOS headroom at slow_hot,
 its power share) are also missed with no row failing; the design notes give the figures.
 
-![Gain error against the gain code](doc/gain_error.png) ![Wake-up](doc/wake.png)
+![Gain error against the gain code](doc/gain_error.png) ![Settling](doc/settling.png) ![Wake-up](doc/wake.png)
 
 ## Running it
 
@@ -104,27 +136,31 @@ pytest, klayout and matplotlib come from PyPI; `.ci/run` installs pytest and kla
 
 ### Bench times
 
-ngspice's own time for each run of the signoff run of `signoff/menca.toml` above, on the extracted
-core (total elapsed time for the transient decks, analysis time for the AC and start-up decks,
-which print it through rusage; the OTA's DC bench prints none). signoff runs them in parallel on 8
-cores; the whole run took 17 min 50 s, the spec part 963 s and the fault 108 s. The extracted core
-makes every transient run three to four times slower than the schematic with estimated wire loads
-did. `signoff run signoff/menca_core.toml` took 2 min 10 s, and the whole of `.ci/run` on a clean
-clone 21 min; that run gave every figure of the table above again, to the last digit.
+ngspice's own time for each run of the CI run of `signoff/menca.toml` above, on the extracted core
+(total elapsed time for the transient decks, analysis time for the AC and start-up decks, which
+print it through rusage; the OTA's DC bench prints none), and the wall time that the command
+benches print. signoff ran them in parallel on the six cores left to it; the spec part took 1390 s
+and the three faults 736 s. The whole of `.ci/run` on a clean clone took 40 minutes. The
+routed sequencer on its transistors runs only in pd; with it, a microsecond of the whole circuit
+takes 10 to 17 minutes of one core (design notes, Sequencer).
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| gain | 16 (4 codes x 4 corners) | 114 to 146 | 1942 |
-| settle | 4 | 101 to 109 | 419 |
-| offset | 30 mismatch samples at typical | 51 to 65 | 1717 |
-| noise | 4 | 2.3 to 6.5 | 20 |
-| wake | 4 | 440 to 450 | 1783 |
-| pd | 4 | 6.7 to 8.3 | 30 |
-| power | 1 | 100 | 100 |
-| whole_codes | 1 | 291 | 291 |
-| whole | 4 | 116 to 138 | 509 |
-| stab | 4 | 85 to 121 | 420 |
-| bias_start | 4 | 18 to 26 | 91 |
+| gain | 16 (4 codes x 4 corners) | 90 to 122 | 1640 |
+| settle | 4 | 84 to 90 | 352 |
+| offset | 30 mismatch samples at typical | 40 to 57 | 1319 |
+| noise | 4 | 2 to 5 | 15 |
+| wake | 4 | 354 to 372 | 1449 |
+| pd (routed sequencer) | 4 | 12 to 15 | 53 |
+| power | 1 | 79 | 79 |
+| whole_codes | 1 | 214 | 214 |
+| whole | 4 | 87 to 96 | 369 |
+| stab | 4 | 74 to 93 | 318 |
+| bias_start | 4 | 17 to 21 | 72 |
+| model (block runs, model and a gain run) | 16 (4 codes x 4 corners) | 97 to 122 | about 1750 |
+| model_hd3 | 4 | 17 to 25 | about 85 |
+| seq_bench, seq_reset | 1 each | about 95 and a few | |
+| seq_flow | 1 | 120 (the flow) | 120 |
 
 ## Files
 

@@ -105,7 +105,8 @@ G6). Each finding changed the plan as listed; no limit was eased.
        timed first; only sampled nodes are saved.
      - bench times of the signoff run, in the README. With the routed sequencer on its
        transistors a microsecond of the whole circuit takes 10 to 17 minutes of one core, far more
-       than this estimate, so CI runs it only in pd and power (design notes, Sequencer)
+       than this estimate, and ngspice stopped nearly every such run, so CI runs it only in pd
+       (design notes, Sequencer)
    * - R12
      - The noise budget left out the switches' thermal noise, about 40 uV.
      - moderate

@@ -140,7 +140,9 @@ ngspice's own time for each run of the CI run of `signoff/menca.toml` above, on 
 (total elapsed time for the transient decks, analysis time for the AC and start-up decks, which
 print it through rusage; the OTA's DC bench prints none), and the wall time that the command
 benches print. signoff ran them in parallel on the six cores left to it; the spec part took 1390 s
-and the three faults 736 s. The whole of `.ci/run` on a clean clone took 40 minutes. The
+and the three faults 736 s. The whole of `.ci/run` on a clean clone took 40 minutes there, and
+34 minutes (spec 1042 s, faults 758 s) when it was rerun on the final commit with all 8 cores free,
+against the 30 minute aim. The
 routed sequencer on its transistors runs only in pd; with it, a microsecond of the whole circuit
 takes 10 to 17 minutes of one core (design notes, Sequencer).
 

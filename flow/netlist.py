@@ -19,6 +19,9 @@ KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 OUTPUTS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO", "GCLK"}
 
+# a cell instance of a flat structural netlist: cell, instance name, pin list
+INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
+
 # characters that yosys write_spice turns into '_' in a net name
 _SPICE_ESCAPES = "$\\[]()<>="
 
@@ -65,8 +68,7 @@ def verilog_instances(text):
     """[(cell, {pin: net})] of every cell instance in a flat structural netlist."""
     text = re.sub(r"//.*", "", text)
     found = []
-    pattern = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
-    for match in pattern.finditer(text):
+    for match in INSTANCE.finditer(text):
         pins = {}
         for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", match[3]):
             if not net:
@@ -92,8 +94,7 @@ def tie_open_outputs(text, cells):
         base = name.lstrip("\\").translate({ord(char): "_" for char in _SPICE_ESCAPES})
         extra = "".join(f",\n    .{pin}({base}_open_{pin.lower()})" for pin in open_outputs)
         return f"{cell} {name} ({body.rstrip()}{extra});"
-    pattern = re.compile(r"(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.S)
-    return pattern.sub(tie, text)
+    return INSTANCE.sub(tie, text)
 
 
 def spice_net(net):

@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots model_spectrum model_linearity seq seq_spice seq_check clean
+.PHONY: all netlists layout rules whole test unit signoff tg_sweep plots model_spectrum model_linearity seq seq_spice seq_check $(SEQ_CHECKS:%=seq_check_%) clean
 
 all: whole
 
@@ -26,6 +26,10 @@ build/netlist/%.spice: xschem/%.sch
 # other leaves are drawn by hand and have no script
 GENERATED := menca_bias menca_caparray
 $(GENERATED:%=xschem/%.sch): xschem/%.sch: xschem/%.py xschem/draw.py
+	$(PYTHON) $<
+
+# the bench's clock for the routed sequencer, a listed PWL typed out by its script
+bench/clock.spice: bench/clock.py
 	$(PYTHON) $<
 
 # the drawn core, built from its Magic script; no GDS is committed
@@ -85,11 +89,17 @@ model_spectrum model_linearity: model_%:
 	@mkdir -p build/model
 	set -o pipefail; $(PYTHON) bench/model.py $* build/model | tee build/model/$*.txt
 
-# the whole circuit and its wake-up with the routed sequencer on its transistors, at every corner;
-# each run takes 40 to 90 minutes of one core, so this is not part of CI
-seq_check: netlists layout seq
-	signoff sim bench/seq_check.toml whole_seq -j 4
-	signoff sim bench/seq_check.toml wake_seq -j 4
+# the whole circuit and its wake-up with the routed sequencer on its transistors at every corner, and
+# power with it at typical; a run takes 40 to 110 minutes of one core, so this is not part of CI.
+# The three benches run side by side (make -j3 seq_check): nine runs on eight cores
+SEQ_CHECKS := whole_seq wake_seq power_seq
+seq_check: $(SEQ_CHECKS:%=seq_check_%)
+
+seq_check_whole_seq seq_check_wake_seq: seq_check_%: netlists layout seq
+	signoff sim bench/seq_check.toml $* -j 4
+
+seq_check_power_seq: netlists layout seq
+	signoff sim bench/seq_check.toml power_seq --corner typical
 
 clean:
 	rm -rf build

@@ -96,11 +96,7 @@ xadcp outp heldp adc_ctl 0 bench_adc
 xadcn outn heldn adc_ctl 0 bench_adc
 .ends bench_rig_seq
 
-* clk stopped until the release, its first rising edge 20 ns after it, as bench_frame assumes
-.subckt bench_clock clk_src pd_src params: trel=100n
-vclk clk_src 0 PULSE(0 {vdd} {trel+20n} 200p 200p {10n-200p} 20n)
-vpd pd_src 0 PWL(0 {vdd} {trel} {vdd} {trel+200p} 0)
-.ends bench_clock
+* bench_clock, the clock and pd for bench_rig_seq, is in clock.spice, written by clock.py
 
 * ADC input: a 200 ohm switch closed while sample is high, onto 1 pF. With ngspice's sw model, or
 * with 200 ps edges on its control, runs of more than four frames stopped at a frame start on a

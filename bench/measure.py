@@ -334,6 +334,13 @@ def bench_power(folder, values):
     return {"p_uw": 1e6 * (abs(supply) + abs(ibias_power))}
 
 
+def bench_power_seq(folder, values):
+    """Power with the routed sequencer: the analog supply, ibias and vddd, and vddd's share on its own."""
+    supply, ibias_power, digital = need(values, "p_supply", "p_ibias", "p_digital")
+    analog = abs(supply) + abs(ibias_power)
+    return {"p_uw": 1e6 * (analog + abs(digital)), "p_analog_uw": 1e6 * analog, "p_digital_uw": 1e6 * abs(digital)}
+
+
 def bench_noise(folder, values):
     gain, interval, total_c, input_c = need(values, "gain_ideal", "cds_interval", "c_total", "c_input")
     try:
@@ -386,7 +393,7 @@ def bench_startup(folder, values):
 
 
 BENCHES = {"whole": bench_samples, "whole_codes": bench_codes, "gain": bench_gain, "settle": bench_settle,
-           "offset": bench_offset, "wake": bench_wake, "pd": bench_pd, "power": bench_power, "noise": bench_noise,
+           "offset": bench_offset, "wake": bench_wake, "pd": bench_pd, "power": bench_power, "power_seq": bench_power_seq, "noise": bench_noise,
            "stab": bench_stab, "ota_dc": bench_ota_dc, "bias_start": bench_startup}
 
 

@@ -3,6 +3,7 @@
 .include ../spice/menca_analog.spice
 .include ../build/netlist/menca_seq.spice
 .include frame.spice
+.include clock.spice
 
 .param vdd=1.2 vcm=0.6 vic=0.6
 .param trel=1

@@ -3,9 +3,9 @@
 .include ../spice/menca_analog.spice
 .include ../build/netlist/menca_seq.spice
 .include frame.spice
-* With the routed sequencer, gear integration stopped the runs on a 2.5e-21 s step at the release
-* or at a phase edge, with chgtol 1e-16 too; trapezoidal integration runs them through.
-.options method=trap chgtol=1e-16
+.include clock.spice
+* the same tolerances as every bench; KLU solves this circuit about 15% faster than Sparse
+.options klu
 
 .param vdd=1.2 vcm=0.6 vic=0.6
 .param vid=30m code=3 trel=100n t0={trel+880n}

@@ -12,7 +12,8 @@ rm -rf "$out"/{logs,objects,reports,results}
 mkdir -p "$out"
 
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$out" NUM_CORES=2 finish \
+# the flow's make runs alone: under a parallel make (make -j) its steps raced and it stopped
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$out" NUM_CORES=2 finish \
     > "$out/flow.log" 2>&1; then
     tail -40 "$out/flow.log" >&2
     echo "flow failed, log in $out/flow.log" >&2

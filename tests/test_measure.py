@@ -211,6 +211,19 @@ def test_power_without_ibias_fails(tmp_path, capsys):
     assert code != 0
 
 
+def test_power_with_the_sequencer_prints_its_share(tmp_path, capsys):
+    folder = write_log(tmp_path, "p_supply = -2.0e-04\np_ibias = 5.0e-06\np_digital = -6.0e-05\n")
+    code, values, _ = run("power_seq", folder, capsys)
+    assert code == 0 and values["p_uw"] == pytest.approx(265.0)
+    assert values["p_digital_uw"] == pytest.approx(60.0) and values["p_analog_uw"] == pytest.approx(205.0)
+
+
+def test_power_with_the_sequencer_needs_its_share(tmp_path, capsys):
+    folder = write_log(tmp_path, "p_supply = -2.0e-04\np_ibias = 5.0e-06\n")
+    code, _, _ = run("power_seq", folder, capsys)
+    assert code != 0
+
+
 # noise
 
 def test_cds_noise_one_pole_known_answer():

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The real-number model of MENCA: parameters from block runs, and its gain and spectrum.
 
-Usage: python3 bench/model.py {gain,hd3} in a signoff run (SIGNOFF_DIR, _HEADER, _NETLIST set), or
+Usage: python3 bench/model.py {gain,error,hd3} in a signoff run (SIGNOFF_DIR, _HEADER, _NETLIST set), or
 python3 bench/model.py {spectrum,linearity} FOLDER on the model's own defaults.
 """
 
@@ -417,20 +417,33 @@ def transistor_gain(run):
     return sign_gains(measure.series(values, "pos"), measure.series(values, "neg"), measure.series(values, "zero"), vid)
 
 
-def bench_gain(run):
+def model_gain(run):
+    """The block runs and the model's held samples at this code: (figures, held samples, vid)."""
     if run.code not in range(4):
-        raise ModelError("the gain bench needs a gain code 0 to 3 in SIGNOFF_CODE")
+        raise ModelError("the model's gain needs a gain code 0 to 3 in SIGNOFF_CODE")
     parameters, figures = block_runs(run)
     lines = icarus(run.folder, BENCH / "model_gain_tb.sv", parameters, {"CODE": run.code}, run.times, "model_gain")
     held = held_samples(lines, 6)
     if any(words[3] != "1" for words in lines if words[:1] == ["held"]):
         raise ModelError("the model held a sample before ready")
     vid = float(next(words[1] for words in lines if words[:1] == ["vid"]))
+    return figures, held, vid
+
+
+def bench_gain(run):
+    figures, held, vid = model_gain(run)
     model = sign_gains(held[0:2], held[2:4], held[4:6], vid)
     transistor = transistor_gain(run)
     figures |= {"gain_model_pos": model[0], "gain_model_neg": model[1],
                 "gain_transistor_pos": transistor[0], "gain_transistor_neg": transistor[1],
                 "gain_delta_db": gain_delta_db(model, transistor)}
+    return figures
+
+
+def bench_error(run):
+    """The model's own gain error against C1/C2, from its block runs alone (no transistor gain run)."""
+    figures, held, vid = model_gain(run)
+    figures["error_pct"] = measure.gain_error_pct(held[0:2], held[2:4], held[4:6], vid, 2 ** run.code)
     return figures
 
 
@@ -467,7 +480,7 @@ def record_linearity(folder, times):
 
 
 def main(arguments):
-    benches = {"gain": bench_gain, "hd3": bench_hd3}
+    benches = {"gain": bench_gain, "error": bench_error, "hd3": bench_hd3}
     records = {"spectrum": record_spectrum, "linearity": record_linearity}
     if not arguments or arguments[0] not in {**benches, **records} or arguments[0] in records and len(arguments) != 2:
         print(f"usage: model.py {{{','.join(benches)}}} | model.py {{{','.join(records)}}} FOLDER", file=sys.stderr)

@@ -283,6 +283,37 @@ def test_gain_delta_needs_both_signs():
         model.gain_delta_db((8.0,), (8.0, 8.0))
 
 
+def held_run(monkeypatch, held, vid=0.05, code=3):
+    monkeypatch.setattr(model, "model_gain", lambda run: ({}, held, vid))
+    return model.bench_error(type("FakeRun", (), {"code": code})())
+
+
+def test_model_error_known_answer(monkeypatch):
+    # 8 * 0.05 = 0.4 V: 0.396 V above the 2 mV rest is 1% low on the positive sign
+    found = held_run(monkeypatch, [0.398] * 2 + [-0.398] * 2 + [0.002] * 2)
+    assert found["error_pct"] == pytest.approx(1.0)
+
+
+def test_model_error_takes_the_worse_sign_in_either_order(monkeypatch):
+    low_positive = held_run(monkeypatch, [0.392] * 2 + [-0.398] * 2 + [0.0] * 2)
+    low_negative = held_run(monkeypatch, [0.398] * 2 + [-0.392] * 2 + [0.0] * 2)
+    assert low_positive["error_pct"] == pytest.approx(2.0) and low_negative["error_pct"] == pytest.approx(2.0)
+
+
+def test_model_error_uses_the_code(monkeypatch):
+    # the same samples are right at code 3 and 100% high at code 2
+    assert held_run(monkeypatch, [0.4] * 2 + [-0.4] * 2 + [0.0] * 2, code=2)["error_pct"] == pytest.approx(100.0)
+
+
+def test_model_error_of_swapped_sign_is_large(monkeypatch):
+    assert held_run(monkeypatch, [-0.4] * 2 + [0.4] * 2 + [0.0] * 2)["error_pct"] == pytest.approx(200.0)
+
+
+def test_model_error_needs_zero_samples(monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        held_run(monkeypatch, [0.4] * 2 + [-0.4] * 2)
+
+
 # spectrum
 
 def test_hd3_known_answer():

@@ -118,7 +118,9 @@ Performance
 -----------
 
 Figures from the ``signoff run`` of ``signoff/menca.toml`` and ``signoff/menca_core.toml`` in the CI
-run of 2026-12-25 (commit 29d83e0). The source column says what was simulated: the core
+run of 2026-12-25 (commit 29d83e0), except the model's gain error, from ``signoff sim
+signoff/menca.toml model_error`` of 2026-12-26, and the rows with the routed sequencer inside the
+whole circuit, from ``make -j3 seq_check`` of 2026-12-26 (both commit cc4adb6). The source column says what was simulated: the core
 extracted from its layout (Magic, capacitance) with the bias generator as a schematic, the leaves
 as schematics, the real-number model, or the sequencer's RTL and routed netlist. The worst corner is
 the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff,
@@ -168,7 +170,7 @@ the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C)
      - 1.1 us
      - 1.1 us
      - 2 us
-     - extracted, bench frame
+     - extracted, bench frame; the same with the routed sequencer on transistors (``make seq_check``)
    * - Supply current in power-down
      - ibias and clk stopped, sequencer included
      - 0.058 uA
@@ -176,17 +178,17 @@ the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C)
      - 2 uA
      - extracted, routed sequencer on transistors
    * - Power
-     - 2 MS/s, ibias included, sequencer left out
-     - 267 uW
+     - 2 MS/s, 18 dB, full-scale sine, ibias included
+     - 324 uW, of which 57 uW from vddd
      - typical only
      - 400 uW
+     - extracted, routed sequencer on transistors (``make seq_check``)
+   * - Power without the sequencer
+     - the same, phases from the bench frame
+     - 267 uW
+     - typical only
+     - 400 uW (the power row of CI)
      - extracted, bench frame
-   * - Sequencer power from vddd
-     - typical, two frames after ready
-     - 65 uW
-     -
-     - 60 uW (design budget)
-     - routed sequencer alone, earlier netlist (``make seq_spice``)
    * - Phase margin, differential / common mode
      - reset and amplification loops
      - 70.6 / 90.1 deg
@@ -211,6 +213,12 @@ the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C)
      - 0.0026 dB (slow_hot)
      - 0.05 dB
      - model against extracted
+   * - Model gain error against C1/C2
+     - each code, both signs
+     - 0.098%
+     - 0.171% (slow_hot, 18 dB)
+     - 1.5% (own row)
+     - model, block runs
    * - HD3 at 0.8 Vppd, 18 dB
      - 64 held samples
      - -106 dBc
@@ -225,10 +233,12 @@ the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C)
      - routed sequencer (OpenROAD)
 
 The sequencer's bench (seq_bench, 0 failures), reset test (seq_reset, 0 unknown outputs), routing
-(0 violations) and fill (0 decap cells) are met. The whole circuit with the routed sequencer on its
-transistors could not be simulated through in ngspice (design notes, Sequencer), so every row but
-the power-down current runs on the bench frame, which follows the sequencer's edges through the
-kit's cells.
+(0 violations) and fill (0 decap cells) are met. A microsecond of the whole circuit with the routed
+sequencer on its transistors takes 11 to 12 minutes of one core, so in CI every row but the
+power-down current runs on the bench frame, which follows the sequencer's edges through the kit's
+cells. Outside CI (``make -j3 seq_check``) the whole circuit with the routed sequencer holds six
+good samples and wakes in 1.1 us at every corner, with held samples within 7 uV of the bench
+frame's, and draws 324 uW at typical (design notes, Sequencer).
 
 .. image:: gain_error.png
 

@@ -418,57 +418,93 @@ microsecond (8917 Newton iterations for 1726 accepted steps in 0.4 us, 16.5 ms a
 the sequencer in every transient bench, the 246 us of simulated time in a CI run (faults left out)
 would need more than 40 hours of one core. We tried three ways to speed it up:
 
-1. reltol 1e-3 (3 times fewer steps on the sequencer alone): the whole circuit stopped on a
-   timestep too small at 490 ns.
-2. trtol 50 (2.2 times faster on the sequencer alone): the power bench stopped on a timestep too
-   small at 2.01 us after 10 minutes.
+1. reltol 1e-3 (3 times fewer steps on the sequencer alone).
+2. trtol 50 (2.2 times faster on the sequencer alone).
 3. Trapezoidal integration gave 1.6 times on the sequencer alone, and ngspice's bypass option
    changed nothing, because the OSDI devices are evaluated at every iteration. Even the best of
    these leaves about 20 hours.
 
-The runs with the routed sequencer also proved fragile. ngspice stopped nearly every one of them on
-a 2.5e-21 s step, with vdda named as the trouble node, at the release or at a later phase edge,
-while the same decks with the bench frame run through. With gear integration and the default
-tolerances the whole bench stopped at the release (140 to 160 ns) at three corners and at 0.98 us
-at slow_hot. With chgtol 1e-16 it passed the release at three corners but stopped 0.96 us
-(typical) and 1.12 us (fast_hot) into the run, and the wake bench stopped within 0.5 us of the
-release at every corner. With trapezoidal integration and chgtol 1e-16 the wake bench stopped
-within 1.3 us of the release at every corner, the whole bench 0.4 us after the release at
-slow_cold, and the power bench, run in CI at typical, at 1.0 us after 31 minutes. A run with a
-0.5 ns step limit at slow_cold was stopped unfinished. We have not found the cause.
+On the whole circuit with the routed sequencer at typical, 0.1 to 0.4 us after the release (the
+bias start and 15 clock cycles, six runs sharing eight cores), the Sparse solver took 184 s, KLU
+156 s, KLU with trtol 20 121 s and KLU with reltol 1e-3 81 s. The benches with the sequencer use
+KLU, which changes no tolerance; the looser tolerances would change every figure against the
+benches of CI, so they are not used. In make seq_check below, the whole bench with the sequencer
+(3.78 us) took 2532 to 2764 s at the four corners, 11 to 12 minutes a microsecond, so the 246 us of
+a CI run would still take about 47 hours of one core.
 
-So CI runs the routed sequencer on its transistors only in pd, at every corner, where nothing
-switches and the sequencer's leakage is the figure. The power row and the other transient benches
-keep the bench frame through the kit's cells, which follows the sequencer's edges with its first
-clock edge 20 ns after the release. The power row therefore leaves out the sequencer's own share.
-``make seq_spice`` gives 65.0 uW from vddd at typical over two frames after ready, with outputs
-unloaded, for the routed netlist before the leakage changes above (198 cells), which is more than
-the 60 uW budget share. Added to the 266.7 uW of the power row, the total stays under 400 uW. This
-stands in signoff/pending. ``make seq_check`` runs the whole circuit and its wake-up with the
-routed sequencer at every corner, outside CI:
+Why the runs stopped
+~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: make seq_check, trapezoidal integration and chgtol 1e-16
+The first runs with the routed sequencer stopped nearly every time on a 2.5e-21 s step with vdda
+named as the trouble node, at the release or at a later clock edge, with gear integration and the
+default tolerances, with chgtol 1e-16 and with trapezoidal integration (the first make seq_check,
+all eight runs, and the power bench in CI at 1.0 us after 31 minutes). The cause was the bench's
+clock, not the circuit. We cut the deck of the whole bench at slow_cold down in steps (scratch runs
+on that deck, 0.52 us each):
+
+- With the analog part cut off from the sequencer (bias_pd from a source, the phases held), the
+  whole circuit still stopped at 500 ns, on a rising clock edge. vdda is only the first node that
+  ngspice checks.
+- The sequencer and the bench rig alone, with no analog part, stopped at 160 ns, the third rising
+  edge, naming vddd; at typical at 0.96 us and at slow_hot at 0.98 us. reltol 1e-3, vntol 10 uV,
+  itl4 200, gmin 1e-10 and abstol 1e-10 each stopped it at the same 160 ns edge, and a 100 pF
+  capacitor on each supply or a 1 aF shunt on every node (cshunt) did not help.
+- Shifting the clock by 13.7 ps moved the stop with the edge (160.014 ns).
+- The same clock written out as a PWL with its corners listed ran the sequencer alone through
+  0.52 us, and the whole circuit with KLU past 140 ns, where it had stopped with KLU, and past
+  500 ns, where it had stopped with Sparse.
+
+The clock was a periodic PULSE, whose corners ngspice works out from the period at each edge; at
+some rising edges it could not take the step after the corner. We did not trace this in ngspice's
+source. ``bench/clock.py`` writes the clock as one PWL of 300 listed cycles shifted to the
+release (``bench/clock.spice``, 6 us, longer than every deck that uses it). The bench frame's phi2
+and sample are periodic PULSE sources too, with a 500 ns period; the stops at a frame start in
+Bench timing may have had the same cause, which is not tested.
+
+Runs with the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~
+
+CI runs the routed sequencer on its transistors only in pd, at every corner, where nothing switches
+and the sequencer's leakage is the figure: a microsecond of the whole circuit with it takes 11 to
+12 minutes of one core, so the transient benches of a CI run would take about 47 hours. The power row and the other transient benches keep the bench frame through
+the kit's cells, which follows the sequencer's edges with its first clock edge 20 ns after the
+release. The power row therefore leaves out the sequencer's own share. ``make -j3 seq_check`` runs
+the whole circuit and its wake-up with the routed sequencer at every corner, and power with it at
+typical, outside CI:
+
+.. list-table:: make -j3 seq_check of 2026-12-26 (commit cc4adb6): extracted core, bias schematic, routed sequencer on transistors, KLU
    :header-rows: 1
 
    * - Corner
-     - whole_seq
-     - wake_seq
+     - whole_seq: six held samples at 18 dB, vid 30 mV
+     - wake_seq: first held sample after the release
+     - power_seq: 2 MS/s, 18 dB, full-scale sine
    * - typical
-     - stopped at 2.26 us (88 min)
-     - stopped 1.26 us after the release (65 min)
+     - 239.69 to 239.71 mV, 6 good (2674 s)
+     - 1.1 us; held samples 399.52 to 399.55 mV (3519 s)
+     - 324.2 uW: 266.8 uW analog and ibias, 57.3 uW from vddd (2197 s)
    * - slow_cold
-     - stopped at 0.50 us (18 min)
-     - stopped 0.12 us after the release (18 min)
+     - 239.32 to 239.33 mV, 6 good (2764 s)
+     - 1.1 us; 399.15 to 399.16 mV (3615 s)
+     - typical only
    * - slow_hot
-     - stopped at 2.48 us (88 min)
-     - stopped 0.52 us after the release (30 min)
+     - 239.19 to 239.23 mV, 6 good (2618 s)
+     - 1.1 us; 398.91 to 398.95 mV (3422 s)
+     - typical only
    * - fast_hot
-     - stopped at 2.40 us (92 min)
-     - stopped 0.46 us after the release (32 min)
+     - 240.02 to 240.08 mV, 6 good (2532 s)
+     - 1.1 us; 399.84 to 399.88 mV (3368 s)
+     - typical only
 
-Each whole_seq run had passed the wake sequence and its first held samples (the first is held at
-1.10 us) when it stopped, but ngspice prints no measurement of an aborted run, so no held sample
-is recorded. Function and wake with the routed sequencer are not shown at any corner.
+The nine runs shared eight cores and took 61 minutes in all; the times in brackets are ngspice's
+own. Every held sample of whole_seq is within 7 uV of the same sample of the whole bench on the bench
+frame in the CI run of the README (commit 29d83e0; typical 239.689 and 239.715 mV for the first and
+sixth),
+so the bench frame follows the sequencer as far as the held samples show. function (at least 6
+good samples) and wakeup (at most 2 us) hold with the routed sequencer at every corner, and power
+with its share is 324.2 uW against the 400 uW limit. The sequencer draws 57.3 uW from vddd, inside
+its 60 uW budget share; ``make seq_spice`` gave 65.0 uW with its outputs unloaded on the earlier,
+larger netlist.
 
 Model
 -----
@@ -547,6 +583,12 @@ the extracted wiring from each virtual ground to the other side's plates was cou
 Such a capacitance now takes from the matching capacitor and counts twice on the summing node. The
 model's typical time constant, 15.1 ns, agrees with the 14.7 ns of the amplification loop's 10.9
 MHz crossover (one run outside CI).
+
+model_error runs the same block runs and the model alone, with no gain run of the whole circuit, and
+prints the model's own gain error against C1/C2, the largest magnitude over both signs. It gives
+0.060 to 0.098% at typical and 0.171% at worst (slow_hot, 18 dB; ``signoff sim`` of 2026-12-26),
+close to the transistors' gain_error. A run takes about 15 s against about 100 s for model, so the
+planted slip in the array's script (caparray_group_short, 12.5% at 18 dB) is aimed at it.
 
 The model's HD3 comes only from the curvature of the OTA's gain, so it is optimistic about the
 switches and pessimistic inside the swing, where the parabola overstates the fall. model_hd3 gives
@@ -701,13 +743,11 @@ Failures met
      - No port buffers, a buf_1 tree, area mapping and a two-bit state register (1.09 uA, 1.91 uA in
        all)
    * - Every whole-circuit run with the routed sequencer stopped on a 2.5e-21 s step at the release
-       (140 ns), though a 0.4 us run of the same deck passed
-     - ngspice's gear step control at bias_pd's edge from a flip-flop, with vdda named as the
-       trouble node
-     - chgtol 1e-16 ran typical, slow_hot and fast_hot past the release, but slow_cold still
-       stopped there, and the others stopped later at a phase edge (0.96 to 1.12 us, or 0.5 us after
-       the release in the wake bench). The decks with the routed sequencer now use trapezoidal
-       integration with chgtol 1e-16
+       or at a later clock edge, with vdda named as the trouble node, whatever the integration
+       method or tolerances
+     - The bench's clock, a periodic PULSE: ngspice could not step past some of its rising edges,
+       with the sequencer alone too (Why the runs stopped)
+     - The clock as one PWL of listed corners, written by ``bench/clock.py``
 
 Gain error
 ----------

@@ -93,10 +93,11 @@ G6). Each finding changed the plan as listed; no limit was eased.
      - The sequencer at 50 MHz costs 50 to 55 uW, not 40 uW.
      - moderate
      - Sequencer budget 60 uW, total 340 uW.
-     - make seq_spice, the routed sequencer alone on its transistors: 65.0 uW from vddd at typical
-       (earlier routed netlist), over the 60 uW share. The power row runs on the bench frame and
-       leaves this share out, because ngspice stopped the whole circuit with the routed sequencer
-       (design notes, Sequencer); listed in signoff/pending
+     - power_seq in make seq_check, the whole circuit with the routed sequencer on its transistors
+       at typical: 324.2 uW, of which 57.3 uW from vddd, inside the 60 uW share. The power row of
+       CI runs on the bench frame and leaves this share out, because a microsecond of the whole
+       circuit with the sequencer takes 11 to 12 minutes of one core (design notes, Sequencer);
+       listed in signoff/pending
    * - R11
      - The longest whole-circuit run may take 10 to 20 minutes on one core, and long sleeps at a
        clock-sized step add as much.
@@ -104,9 +105,9 @@ G6). Each finding changed the plan as listed; no limit was eased.
      - whole_codes has 4 samples a code; sleeps run without a forced step; a 1 us slice was
        timed first; only sampled nodes are saved.
      - bench times of the signoff run, in the README. With the routed sequencer on its
-       transistors a microsecond of the whole circuit takes 10 to 17 minutes of one core, far more
-       than this estimate, and ngspice stopped nearly every such run, so CI runs it only in pd
-       (design notes, Sequencer)
+       transistors a microsecond of the whole circuit takes 11 to 12 minutes of one core, far more
+       than this estimate, so CI runs it only in pd and make seq_check runs function, wake and power
+       with it outside CI (61 minutes on 8 cores; design notes, Sequencer)
    * - R12
      - The noise budget left out the switches' thermal noise, about 40 uV.
      - moderate
@@ -128,8 +129,9 @@ G6). Each finding changed the plan as listed; no limit was eased.
      - gain_error, settling and the model's gain difference are magnitudes, the largest over
        the measured signs.
      - tests/test_measure.py, a gain 3% low on either sign; model prints the largest magnitude
-       of its gain difference over both signs, tested in tests/test_model.py with the worst sign
-       in either order
+       of its gain difference over both signs, and model_error the largest magnitude of the
+       model's own gain error, each tested in tests/test_model.py with the worst sign in either
+       order
    * - G1
      - The plain folded cascode gives 53 to 60 dB at the centre of the swing and under 40 dB at its
        edges at 1.08 V and 85 C, so the gain error was 3.3% at slow_cold and 7.4% at slow_hot.

@@ -118,9 +118,9 @@ Performance
 -----------
 
 Figures from the ``signoff run`` of ``signoff/menca.toml`` and ``signoff/menca_core.toml`` in the CI
-run of 2026-12-25 (commit 29d83e0), except the model's gain error, from ``signoff sim
-signoff/menca.toml model_error`` of 2026-12-26, and the rows with the routed sequencer inside the
-whole circuit, from ``make -j3 seq_check`` of 2026-12-26 (both commit cc4adb6). The source column says what was simulated: the core
+run of 2026-12-25 (commit 29d83e0), except the model's gain error, from the CI run of 2026-12-26
+(commit 06d8ad6), and the rows with the routed sequencer inside the whole circuit, from ``make -j3
+seq_check`` of 2026-12-26 (commit cc4adb6). The source column says what was simulated: the core
 extracted from its layout (Magic, capacitance) with the bias generator as a schematic, the leaves
 as schematics, the real-number model, or the sequencer's RTL and routed netlist. The worst corner is
 the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff,

@@ -586,7 +586,7 @@ MHz crossover (one run outside CI).
 
 model_error runs the same block runs and the model alone, with no gain run of the whole circuit, and
 prints the model's own gain error against C1/C2, the largest magnitude over both signs. It gives
-0.060 to 0.098% at typical and 0.171% at worst (slow_hot, 18 dB; ``signoff sim`` of 2026-12-26),
+0.060 to 0.098% at typical and 0.171% at worst (slow_hot, 18 dB; CI run of commit 06d8ad6),
 close to the transistors' gain_error. A run takes about 15 s against about 100 s for model, so the
 planted slip in the array's script (caparray_group_short, 12.5% at 18 dB) is aimed at it.
 

@@ -49,8 +49,8 @@ every corner, and power with it at typical, outside CI. This stands in `signoff/
 
 Each row is judged at every corner that the limits name. Figures from `signoff run
 signoff/menca.toml` and `signoff run signoff/menca_core.toml` of 2026-12-25 (the runs of `.ci/run` on
-a clean clone of commit 29d83e0), except model_gain_error, which came later, from `signoff sim
-signoff/menca.toml model_error` of 2026-12-26 (commit cc4adb6), and the rows marked make seq_check,
+a clean clone of commit 29d83e0), except model_gain_error, which came later, from the run of
+`.ci/run` on a clean clone of commit 06d8ad6 (2026-12-26), and the rows marked make seq_check,
 from `make -j3 seq_check` of 2026-12-26 (commit cc4adb6), with the core extracted from its layout (Magic, capacitance),
 the bias generator as a schematic, and the routed sequencer on the kit's transistor netlists where
 the row says so. Typical is tt, 1.2 V, 27 C; the other corners are slow_cold (ss, 1.08 V, -40 C),
@@ -155,8 +155,9 @@ benches print. signoff ran them in parallel on the six cores left to it; the spe
 and the three faults 736 s. The whole of `.ci/run` on a clean clone took 40 minutes there, and
 34 minutes (spec 1042 s, faults 758 s) when it was rerun on 8 free cores, against the 30 minute aim.
 The faults' 758 s were set by caparray_group_short, which then reran model, with its 16 gain runs,
-two at a time; it is now aimed at model_error, whose runs take about 15 s. The
-routed sequencer on its transistors runs only in pd; with it, a microsecond of the whole circuit
+two at a time; it is now aimed at model_error, whose runs take about 15 s. `.ci/run` on a clean
+clone of commit 06d8ad6 then took 25 minutes (1516 s; spec 1113 s, faults 172 s) with all 8 cores.
+The routed sequencer on its transistors runs only in pd; with it, a microsecond of the whole circuit
 takes 11 to 12 minutes of one core (design notes, Sequencer).
 
 | Bench | Runs | Seconds a run | Seconds in all |
@@ -173,7 +174,7 @@ takes 11 to 12 minutes of one core (design notes, Sequencer).
 | stab | 4 | 74 to 93 | 318 |
 | bias_start | 4 | 17 to 21 | 72 |
 | model (block runs, model and a gain run) | 16 (4 codes x 4 corners) | 97 to 122 | about 1750 |
-| model_error (block runs and model; `signoff sim` of 2026-12-26, 8 cores) | 16 (4 codes x 4 corners) | 13 to 20 | 241 |
+| model_error (block runs and model; `signoff sim` of 2026-12-26 on commit cc4adb6, 8 cores) | 16 (4 codes x 4 corners) | 13 to 20 | 241 |
 | model_hd3 | 4 | 17 to 25 | about 85 |
 | seq_bench, seq_reset | 1 each | about 95 and a few | |
 | seq_flow | 1 | 120 (the flow) | 120 |

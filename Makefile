@@ -9,6 +9,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+# the benches with the routed sequencer inside the whole circuit, run outside CI (make -j3 seq_check)
+SEQ_CHECKS := whole_seq wake_seq power_seq
 
 .PHONY: all netlists layout rules whole test unit signoff tg_sweep plots model_spectrum model_linearity seq seq_spice seq_check $(SEQ_CHECKS:%=seq_check_%) clean
 
@@ -92,7 +94,6 @@ model_spectrum model_linearity: model_%:
 # the whole circuit and its wake-up with the routed sequencer on its transistors at every corner, and
 # power with it at typical; a run takes 40 to 110 minutes of one core, so this is not part of CI.
 # The three benches run side by side (make -j3 seq_check): nine runs on eight cores
-SEQ_CHECKS := whole_seq wake_seq power_seq
 seq_check: $(SEQ_CHECKS:%=seq_check_%)
 
 seq_check_whole_seq seq_check_wake_seq: seq_check_%: netlists layout seq

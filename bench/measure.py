@@ -336,9 +336,10 @@ def bench_power(folder, values):
 
 def bench_power_seq(folder, values):
     """Power with the routed sequencer: the analog supply, ibias and vddd, and vddd's share on its own."""
-    supply, ibias_power, digital = need(values, "p_supply", "p_ibias", "p_digital")
-    analog = abs(supply) + abs(ibias_power)
-    return {"p_uw": 1e6 * (analog + abs(digital)), "p_analog_uw": 1e6 * analog, "p_digital_uw": 1e6 * abs(digital)}
+    analog = bench_power(folder, values)["p_uw"]
+    (digital,) = need(values, "p_digital")
+    digital = 1e6 * abs(digital)
+    return {"p_uw": analog + digital, "p_analog_uw": analog, "p_digital_uw": digital}
 
 
 def bench_noise(folder, values):

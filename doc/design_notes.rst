@@ -748,6 +748,9 @@ Failures met
      - The bench's clock, a periodic PULSE: ngspice could not step past some of its rising edges,
        with the sequencer alone too (Why the runs stopped)
      - The clock as one PWL of listed corners, written by ``bench/clock.py``
+   * - ``make -j3 seq_check`` stopped in the OpenROAD flow on a missing floorplan SDC
+     - The flow's make inherited the parallel make's job server, so its steps raced
+     - ``flow/run.sh`` runs the flow's make without the parent's make flags
 
 Gain error
 ----------

@@ -43,10 +43,11 @@ Pins
      - sequencer supply, the same voltage, joined to vdda outside the macro
    * - inp, inn
      - in
-     - mixer output, common mode vcm +- 50 mV
+     - mixer output, common mode vcm +- 50 mV. The figures hold with each input driven from 500 ohm.
    * - outp, outn
      - out
-     - to the ADC, common mode vcm, 0.8 Vppd full scale
+     - to the ADC, common mode vcm, 0.8 Vppd full scale. The figures hold with the ADC input of the
+       benches, a 200 ohm switch onto 1 pF per side, closed while sample is high.
    * - vcm
      - in
      - common-mode reference, 0.6 V, kept on in power-down
@@ -129,8 +130,11 @@ on ``signoff/menca.toml``, ``signoff/menca_core.toml``, ``signoff/menca_bias.tom
 generator extracted from their layouts (Magic, capacitance), the whole macro extracted, the leaves
 as schematics, or the real-number model. "Events" means that the phases came from the routed
 sequencer's gate netlist run as events, through kit cells on their transistor netlists that stand in
-for its output drivers, each output loaded by its wire from the macro's extraction. The worst corner is the worst of typical, slow_cold
-(ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+for its output drivers, each output loaded by its wire from the macro's extraction. The worst
+corner is the worst of typical, slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and
+fast_hot (ff, 1.32 V, 85 C). Every figure holds for each input driven from 500 ohm and an ADC input
+of a 200 ohm switch onto 1 pF per side, closed while sample is high, and a source of 5 kohm per side
+or an ADC input of 2 pF per side fails the settling row at slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +200,7 @@ for its output drivers, each output loaded by its wire from the macro's extracti
      - 400 uW
      - vdda and ibias: extracted, events; vddd: routed sequencer on transistors
    * - Phase margin, differential / common mode
-     - reset and amplification loops
+     - reset and amplification loops, ADC open in reset
      - 72.9 / 92.9 deg
      - 68.0 deg (fast_hot) / 92.5 deg (slow_hot)
      - 60 / 45 deg

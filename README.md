@@ -54,9 +54,11 @@ Each row is judged at every corner that the limits name. The figures come from `
 clone of commit 7499765 (2026-12-26), which ended SIGNOFF PASS on `signoff/menca.toml`,
 `signoff/menca_core.toml`, `signoff/menca_bias.toml` and `signoff/menca_macro.toml`. Typical is tt,
 1.2 V, 27 C. The other corners are slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and
-fast_hot (ff, 1.32 V, 85 C). In the netlist column, "extracted" is the core and the bias generator
-as Magic extracts them from their layouts (capacitance only), with 15 fF on each bias line
-between the two blocks. "events" is the
+fast_hot (ff, 1.32 V, 85 C). Every figure holds for each input driven from 500 ohm and an ADC input
+of a 200 ohm switch onto 1 pF per side, closed while sample is high, and a source of 5 kohm per side
+or an ADC input of 2 pF per side fails the settling row at slow_hot. In the netlist column,
+"extracted" is the core and the bias generator as Magic extracts them from their layouts
+(capacitance only), with 15 fF on each bias line between the two blocks. "events" is the
 routed sequencer as events with its kit-cell stand-ins, each output loaded by its wire from the
 macro's extraction. "macro" is the extraction of the whole drawn macro.
 

@@ -846,6 +846,13 @@ runs still repeat the gain bench's, because benches share no results. With both 
 higher than in the run of 4bf9481 (offset 1167 s against 1072 s, whole 381 s against 333 s), while
 gain fell from 1414 to 1250 s and wake from 847 to 649 s.
 
+The clean run of 653835d, whose tree differs from 7499765 in documents alone, passed but took 290.4
+core-minutes in 48 minutes of wall time. bias_start at typical, run alone on the otherwise idle
+machine after it, took 44 s of ngspice time against 19 to 20 s in the run of 7499765, so the decks
+ran about 2.2 times slower on the machine of that run. At that speed CI would need about 145
+minutes on two cores, past its 120, and the 150 core-minutes are met only on a machine as fast as
+the one that ran 7499765.
+
 Sequencer
 ---------
 
